@@ -1,0 +1,63 @@
+latch input offset of one sense slice, by bisection of a differential step
+.include $ROOT/spice/sense_core.spice
+.include $ROOT/spice/bias.spice
+
+* supply
+VS VSUP 0 {vdd}
+RS VSUP VDD 1
+CS VDD 0 100p
+
+* enabled read path with blank cells on every bitline
+.model afcell antifuse
+N0 BL0 C0 afcell r=1g c=0.5f
+N1 BL1 C1 afcell r=1g c=0.5f
+N2 BL2 C2 afcell r=1g c=0.5f
+N3 BL3 C3 afcell r=1g c=0.5f
+XA0 C0 VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA1 C1 VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA2 C2 VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA3 C3 VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+CB0 BL0 0 15f
+CB1 BL1 0 15f
+CB2 BL2 0 15f
+CB3 BL3 0 15f
+XBIAS VDD VCLAMP VDD 0 bias
+CwCL VCLAMP 0 40f
+
+* strobe through a kit buffer
+VSAE SAE_S 0 pwl(0 0 2n 0 2.3n {vdd})
+RSSA SAE_S SAE_A 200
+XBSA SAE_A 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_2
+XDUT BL0 BL1 BL2 BL3 VCLAMP VDD SAE Q0 Q1 Q2 Q3 VDD 0 sense_core
+XL0 Q0 0 0 VDD VDD L0 sky130_fd_sc_hd__buf_2
+XL1 Q1 0 0 VDD VDD L1 sky130_fd_sc_hd__buf_2
+XL2 Q2 0 0 VDD VDD L2 sky130_fd_sc_hd__buf_2
+XL3 Q3 0 0 VDD VDD L3 sky130_fd_sc_hd__buf_2
+
+* slice 0 sense node held at the mirror gate plus the step
+ESTEP xdut.xs0.sn 0 xdut.vp STEP 1
+VSTEP 0 STEP dc 0
+
+.control
+save v(q0) v(vdd) v(xdut.vp)
+let low = -0.06
+let high = 0.06
+let count = 0
+while count lt 14
+  let middle = (low + high)/2
+  alter vstep dc = $&middle
+  tran 0.02n 12n
+  meas tran q find v(q0) at=11.5n
+  meas tran supply find v(vdd) at=11.5n
+  if q gt supply/2
+    let low = middle
+  else
+    let high = middle
+  end
+  destroy all
+  let count = count + 1
+end
+let offset_mv = 1000*(low + high)/2
+print offset_mv
+.endc
+.end

@@ -1,0 +1,27 @@
+module gibor_cosim #(
+  parameter logic [255:0] PATTERN = '0,
+  parameter int POWER_ON_CYCLES = 4
+) (
+  input  logic [18:0] din,
+  output logic [27:0] dout
+);
+
+  logic ready, en, sae;
+  logic [15:0] wl_sel;
+  logic [255:0] word;
+
+  gibor_seq #(.POWER_ON_CYCLES(POWER_ON_CYCLES)) sequencer (
+    .clk(din[0]),
+    .pd(din[1]),
+    .por_n(din[2]),
+    .sa_q(din[18:3]),
+    .ready(ready),
+    .en(en),
+    .sae(sae),
+    .wl_sel(wl_sel),
+    .word(word)
+  );
+
+  assign dout = {9'($countones(word ^ PATTERN)), wl_sel, sae, en, ready};
+
+endmodule

@@ -1,0 +1,104 @@
+* power-on reset
+.subckt por VDD VSS POR_N
+
+* reference branch, one pnp
+XRA1 VDD A1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA2 A1 A2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA3 A2 A3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA4 A3 A4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA5 A4 A5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA6 A5 A6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA7 A6 A7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA8 A7 A8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA9 A8 A9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA10 A9 A10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA11 A10 A11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA12 A11 A12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA13 A12 A13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA14 A13 VA VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XQA VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ptat branch, eight pnp behind the delta-vbe resistor
+XRH VDD B0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
+XRB1 B0 B1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
+XRB2 B1 B2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB3 B2 B3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB4 B3 B4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB5 B4 B5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB6 B5 B6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB7 B6 B7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB8 B7 B8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB9 B8 B9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB10 B9 B10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB11 B10 B11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB12 B11 B12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB13 B12 B13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRB14 B13 VB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRD VB E VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XQB1 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB2 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB3 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB4 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB5 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB6 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB7 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB8 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* hysteresis, shorts the top segment once released
+XMH B0 DIS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* comparator, its output rises once VB passes VA
+XMN1 OUT VA TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 D2 VB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRT1 TAIL T1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRT2 T1 T2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRT3 T2 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+
+* detector flags
+XMN3 DIS OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP3 DIS OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* rc delay, held discharged while VDD is low
+XRC1 VDD C1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRC2 C1 C2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRC3 C2 C3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRC4 C3 RC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XCRC RC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XMD RC DIS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* schmitt trigger
+XMS1 SP RC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS2 SO RC SP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS3 SP SO VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS4 SN RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS5 SO RC SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS6 SN SO VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* release gate and output buffer
+XMG1 G SO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG2 G DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG3 GP SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMG4 G DIS GP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMO1 GB G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMO2 GB G VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMO3 POR_N GB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMO4 POR_N GB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* wire loads
+Cw1 VA VSS 2f
+Cw2 VB VSS 2f
+Cw3 E VSS 2f
+Cw4 D2 VSS 1f
+Cw5 OUT VSS 1f
+Cw6 TAIL VSS 1f
+Cw8 DIS VSS 2f
+Cw9 RC VSS 2f
+Cw10 SO VSS 1f
+Cw11 G VSS 1f
+Cw12 GB VSS 1f
+Cw13 SP VSS 0.5f
+Cw14 SN VSS 0.5f
+Cw15 GP VSS 0.5f
+.ends por
