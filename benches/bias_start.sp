@@ -3,30 +3,35 @@ bias start-up from zero and on a supply ramp
 
 .model afcell antifuse
 
-* one sense core as seen from VCLAMP: reference column and four slices
-* mirrored from its VP, each slice reading a programmed cell whose access
+* one sense core as seen from VCLAMP: the reference column and its mirror
+* into four slices, sized as in the sense core, with each latch input pair
+* reduced to its gate load and VP held at VDD in power-down; every slice reads a programmed cell whose access
 * gate follows EN in place of its wordline
 .subckt ref_load VCLAMP EN TOP VDD VSS
-XM1 VP VP TOP VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1 VP VP TOP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 VP VCLAMP RBL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR1 RBL RA VSS sky130_fd_pr__res_high_po w=0.69 l=105
 XM3 RA EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* reference bitline wire, 50 fF
-Cw1 RBL VSS 50f
+XM4 VP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS1 VCLAMP VP EN VDD VSS slice
 XS2 VCLAMP VP EN VDD VSS slice
 XS3 VCLAMP VP EN VDD VSS slice
 XS4 VCLAMP VP EN VDD VSS slice
+* reference bitline 50 fF, mirror gate line 20 fF
+Cw1 RBL VSS 50f
+Cw2 VP VSS 20f
 .ends ref_load
 
 .subckt slice VCLAMP VP EN VDD VSS
-XM1 SN VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1 SN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 SN VCLAMP BL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 N1 BL CELL afcell r=150
 XM3 CELL EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* bitline of sixteen cells, 60 fF; sense node with latch input, 5 fF
+XM4 VSS SN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5 VSS VP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bitline of sixteen cells 60 fF, sense node 3 fF
 Cw1 BL VSS 60f
-Cw2 SN VSS 5f
+Cw2 SN VSS 3f
 .ends slice
 
 * four sense cores and the VCLAMP route of about 400 um, 40 fF

@@ -13,13 +13,13 @@ XLOAD POR_N 0 0 VDD VDD LOAD sky130_fd_sc_hd__buf_2
 CW POR_N 0 20f
 CL LOAD 0 5f
 
-* por_n against half the supply
 BHALF ABOVE 0 v=v(POR_N)-0.5*v(VDD)
 
 .option method=gear
 .tran 100n 1.2m
 
-.meas tran trip_v find v(VDD) when v(ABOVE)=0 rise=last from=0.2m to=1.2m
+* the first release once VDD is past 0.49 V, so an early glitch counts as the trip
+.meas tran trip_v find v(VDD) when v(ABOVE)=0 rise=1 from=0.3m to=1.2m
 .meas tran i_por avg i(VM) from=1.15m to=1.2m
 .meas tran i_por_ua param='i_por*1e6'
 .end

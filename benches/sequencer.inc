@@ -1,8 +1,13 @@
-.subckt gibor_logic CLK PD POR_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY EN SAE
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 ERR0 ERR1 ERR2 ERR3 ERR4
-+ ERR5 ERR6 ERR7 ERR8 VDD VSS
+.subckt gibor_logic CLK PD POR_N
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ READY EN SAE
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ ERR0 ERR1 ERR2 ERR3 ERR4 ERR5 ERR6 ERR7 ERR8
++ VDD VSS
 
 * input buffers
+* clk and q take the same buffer and bridge, so the logic samples q as it
+* stood at the pins at the clk edge
 XICLK CLK VSS VSS VDD VDD clk_a sky130_fd_sc_hd__buf_2
 XIPD PD VSS VSS VDD VDD pd_a sky130_fd_sc_hd__buf_2
 XIPOR_N POR_N VSS VSS VDD VDD por_n_a sky130_fd_sc_hd__buf_2
@@ -24,28 +29,35 @@ XIQ14 Q14 VSS VSS VDD VDD q14_a sky130_fd_sc_hd__buf_2
 XIQ15 Q15 VSS VSS VDD VDD q15_a sky130_fd_sc_hd__buf_2
 
 * analog to digital
-ADIN [ clk_a pd_a por_n_a q0_a q1_a q2_a q3_a q4_a q5_a q6_a q7_a q8_a q9_a q10_a q11_a q12_a q13_a
-+ q14_a q15_a ]
-+ [ clk_d pd_d por_n_d q0_d q1_d q2_d q3_d q4_d q5_d q6_d q7_d q8_d q9_d q10_d q11_d
-+ q12_d q13_d q14_d q15_d ]
+ADIN [ clk_a pd_a por_n_a
++ q0_a q1_a q2_a q3_a q4_a q5_a q6_a q7_a q8_a q9_a q10_a q11_a q12_a q13_a q14_a q15_a ]
++ [ clk_d pd_d por_n_d
++ q0_d q1_d q2_d q3_d q4_d q5_d q6_d q7_d q8_d q9_d q10_d q11_d q12_d q13_d q14_d q15_d ]
 + gibor_logic_adc
-.model gibor_logic_adc adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12
+.model gibor_logic_adc adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
++ rise_delay=1e-12 fall_delay=1e-12
 
 * sequencer
-* d_cosim takes din[18] and gives dout[27] first
-ASEQ [ q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d por_n_d
-+ pd_d clk_d ] [ err8_o err7_o err6_o err5_o err4_o err3_o err2_o err1_o err0_o wl15_o wl14_o wl13_o
-+ wl12_o wl11_o wl10_o wl9_o wl8_o wl7_o wl6_o wl5_o wl4_o wl3_o wl2_o wl1_o wl0_o sae_o en_o
-+ ready_o ] gibor_seq_model
+* d_cosim lists the most significant bit of each vector first
+* the model card in the deck must set delay, which defaults to 1 ns
+ASEQ [
++ q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d
++ por_n_d pd_d clk_d ]
++ [ err8_o err7_o err6_o err5_o err4_o err3_o err2_o err1_o err0_o
++ wl15_o wl14_o wl13_o wl12_o wl11_o wl10_o wl9_o wl8_o wl7_o wl6_o wl5_o wl4_o wl3_o wl2_o wl1_o wl0_o
++ sae_o en_o ready_o ]
++ gibor_seq_model
 
 * digital to analog
-ADOUT [ ready_o en_o sae_o wl0_o wl1_o wl2_o wl3_o wl4_o wl5_o wl6_o wl7_o wl8_o wl9_o wl10_o wl11_o
-+ wl12_o wl13_o wl14_o wl15_o err0_o err1_o err2_o err3_o err4_o err5_o err6_o err7_o err8_o ] [
-+ ready_b en_b sae_b wl0_b wl1_b wl2_b wl3_b wl4_b wl5_b wl6_b wl7_b wl8_b wl9_b wl10_b wl11_b
-+ wl12_b wl13_b wl14_b wl15_b err0_b err1_b err2_b err3_b err4_b err5_b err6_b err7_b err8_b ]
+ADOUT [ ready_o en_o sae_o
++ wl0_o wl1_o wl2_o wl3_o wl4_o wl5_o wl6_o wl7_o wl8_o wl9_o wl10_o wl11_o wl12_o wl13_o wl14_o wl15_o
++ err0_o err1_o err2_o err3_o err4_o err5_o err6_o err7_o err8_o ]
++ [ ready_b en_b sae_b
++ wl0_b wl1_b wl2_b wl3_b wl4_b wl5_b wl6_b wl7_b wl8_b wl9_b wl10_b wl11_b wl12_b wl13_b wl14_b wl15_b
++ err0_b err1_b err2_b err3_b err4_b err5_b err6_b err7_b err8_b ]
 + gibor_logic_dac
-.model gibor_logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
-+ t_rise=100p t_fall=100p
+.model gibor_logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ input_load=1e-15 t_rise=100p t_fall=100p
 
 * output buffers
 XOREADY ready_b VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2

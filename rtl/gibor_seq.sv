@@ -34,6 +34,8 @@ module gibor_seq #(
     else        {reset_n, por_meta} <= {por_meta, 1'b1};
 
   // power-down synchroniser, falling edge only
+  // these flops and wait_done clear on the raw POR_N, so that a PD high with
+  // CLK stopped is still seen; they leave reset at their reset value
   assign pd_set = pd & por_n;
 
   always_ff @(posedge clk or negedge por_n or posedge pd_set)
@@ -44,8 +46,8 @@ module gibor_seq #(
   assign read_clear = pd_sync | ~reset_n;
 
   // sequencer clock gate
-  // a read is pending from POR onwards while PD is low, so the gate also stays
-  // open for the power-on wait
+  // a read is pending from POR onwards while PD is low, so the gate stays open
+  // through the power-on wait
   assign seq_enable = (state != IDLE) | (~pd_sync & ~served);
 
   sky130_fd_sc_hd__dlclkp_1 seq_gate (
@@ -55,10 +57,8 @@ module gibor_seq #(
   );
 
   // power-on wait
-  // PD high at any time after POR_N rises ends the wait, because a supply that
-  // ramps slower than the wait must keep PD high until VDD is in range. The set
-  // needs no clock, so a PD held high with CLK stopped still ends the wait.
-  // Both flops leave reset holding their reset value, so the raw POR_N is safe.
+  // PD high at any time after POR_N rises ends the wait at once, because a
+  // supply slower than the wait must hold PD high until VDD is in range
   always_ff @(posedge seq_clk or negedge por_n or posedge pd_set)
     if (!por_n)       wait_done <= 1'b0;
     else if (pd_set)  wait_done <= 1'b1;

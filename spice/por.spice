@@ -1,7 +1,7 @@
 * power-on reset
 .subckt por VDD VSS POR_N
 
-* reference branch, one pnp
+* reference branch
 XRA1 VDD A1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRA2 A1 A2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRA3 A2 A3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
@@ -18,7 +18,9 @@ XRA13 A12 A13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRA14 A13 VA VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XQA VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* ptat branch, eight pnp behind the delta-vbe resistor
+* ptat branch
+* VB passes VA once this branch carries VT ln 8 over XRD, so the trip is a VBE
+* plus a PTAT term that only ratios of like resistors set.
 XRH VDD B0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
 XRB1 B0 B1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
 XRB2 B1 B2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
@@ -34,7 +36,7 @@ XRB11 B10 B11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRB12 B11 B12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRB13 B12 B13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRB14 B13 VB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRD VB E VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRD VB E VSS sky130_fd_pr__res_xhigh_po w=0.35 l=105
 XQB1 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQB2 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQB3 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -44,43 +46,52 @@ XQB6 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQB7 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQB8 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* hysteresis, shorts the top segment once released
+* hysteresis
 XMH B0 DIS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* comparator, its output rises once VB passes VA
-XMN1 OUT VA TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2 D2 VB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* comparator
+* OUT is on the VA side, so it sits low while the pair is starved at low VDD.
+XMN1 OUT VA TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2 D2 VB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRT1 TAIL T1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRT2 T1 T2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRT3 T2 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 
-* detector flags
+* ramp guard
+* On a fast ramp VA and VB lag and the pair carries almost nothing, so OUT
+* would follow VDD through its capacitance. The current of XCK is mirrored
+* onto OUT while VDD rises, and is negligible on a slow ramp.
+XCK VDD K sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMK1 K K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMK2 OUT K VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* low supply flag
 XMN3 DIS OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP3 DIS OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* rc delay, held discharged while VDD is low
+* rc delay
 XRC1 VDD C1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRC2 C1 C2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRC3 C2 C3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRC4 C3 RC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRC2 C1 RC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XCRC RC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMD RC DIS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * schmitt trigger
-XMS1 SP RC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMS2 SO RC SP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS1 SP RC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS2 SO RC SP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS3 SP SO VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMS4 SN RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMS5 SO RC SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS4 SN RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS5 SO RC SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS6 SN SO VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* release gate and output buffer
+* release gate
 XMG1 G SO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMG2 G DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMG3 GP SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMG4 G DIS GP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* output buffer
 XMO1 GB G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMO2 GB G VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMO3 POR_N GB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -93,6 +104,7 @@ Cw3 E VSS 2f
 Cw4 D2 VSS 1f
 Cw5 OUT VSS 1f
 Cw6 TAIL VSS 1f
+Cw7 K VSS 1f
 Cw8 DIS VSS 2f
 Cw9 RC VSS 2f
 Cw10 SO VSS 1f

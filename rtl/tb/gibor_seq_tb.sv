@@ -66,7 +66,6 @@ module gibor_seq_tb;
     repeat (count) @(posedge clk);
   endtask
 
-  // wait for a signal with a limit in clock periods
   task automatic await_ready(input realtime limit, output realtime seen);
     realtime start;
     start = $realtime;
@@ -139,6 +138,7 @@ module gibor_seq_tb;
     clear_loads();
     pd = 1'b0;
     await_ready(WAKE_LIMIT, wake);
+    #1ns;
     check(ready, $sformatf("%s: no READY within %0t", name, WAKE_LIMIT));
     check(word === cells, $sformatf("%s: word %h", name, word));
     check(each_row_once(), $sformatf("%s: a row gate did not open exactly once", name));
@@ -156,7 +156,7 @@ module gibor_seq_tb;
     por_n = 1'b0;
     clear_loads();
 
-    // power-on with PD low since power-on
+    // power-on wait, PD low since POR
     cells = 256'haaaa5555aaaa5555aaaa5555aaaa5555aaaa5555aaaa5555aaaa5555aaaa5555;
     clk_run = 1'b1;
     #200ns pd = 1'b0;
@@ -176,7 +176,7 @@ module gibor_seq_tb;
     check(ready && word === cells, "power-on read failed");
     $display("power-on wait: EN after %0d clocks, READY %0.0f ns later", edges, wake);
 
-    // idle with PD low: the sequencer clock is gated off
+    // sequencer clock gated when idle
     seq_edges = 0;
     clocks(200);
     check(seq_edges == 0, $sformatf("sequencer clock ran %0d edges when idle", seq_edges));

@@ -1,0 +1,39 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/gibor.toml
+PATTERNS := checkerboard permuted
+
+.PHONY: all build read test pytest signoff array clean
+all: read
+
+build: build/antifuse.osdi cosim $(PATTERNS:%=build/cases/%.params)
+
+build/antifuse.osdi: va/antifuse.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+build/cases/%.params: tests/cases/%.txt scripts/pattern.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/pattern.py params $< > $@.tmp
+	mv $@.tmp $@
+
+include mk/cosim.mk
+include mk/seq.mk
+
+# whole macro at the typical corner
+read: build
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt --out build/read
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+array:
+	$(PYTHON) scripts/af_array.py > spice/af_array.spice
+
+clean:
+	rm -rf build
