@@ -1,6 +1,6 @@
 power-down current after a read that PD aborts
 .include $ROOT/build/cases/checkerboard.params
-.model gibor_seq_model d_cosim simulation="$ROOT/build/cosim/checkerboard.so"
+.model gibor_seq_model d_cosim simulation="$ROOT/build/cosim/checkerboard.so" delay=1e-10
 .include $ROOT/spice/gibor_analog.spice
 .include $ROOT/benches/sequencer.inc
 

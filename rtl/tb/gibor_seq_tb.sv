@@ -116,10 +116,19 @@ module gibor_seq_tb;
 
   always @(posedge dut.seq_clk) seq_edges++;
 
+  // row gates, judged by the controls held over the low clock phase
+  logic held_sae;
+  logic [15:0] held_wl_sel;
+
+  always @(negedge clk) begin
+    held_sae = sae;
+    held_wl_sel = wl_sel;
+  end
+
   for (genvar r = 0; r < 16; r++) begin : watch
     always @(posedge dut.shadow[r].load_clk) begin
       loads[r]++;
-      check(sae && wl_sel == 16'd1 << r, $sformatf("row %0d loaded outside its SAE window", r));
+      check(held_sae && held_wl_sel == 16'd1 << r, $sformatf("row %0d loaded outside its SAE window", r));
     end
   end
 

@@ -1,0 +1,55 @@
+# GIBOR
+
+GIBOR is a 256-bit one-time-programmable trim store for a CMOS image sensor, built as a hard macro on SKY130. At wake-up it reads a 16 by 16 array of metal-to-metal antifuses through clamped current-mode sense amplifiers into a shadow register, raises READY and powers down to leakage. The register keeps the trim word until the next wake-up or power-on reset.
+
+Each bitline is held near 0.2 V by an NMOS clamp. Its current is compared with that of a reference column, a 50 kOhm res_high_po resistor behind an access device and a clamp of the same sizes, through a PMOS mirror. The trip resistance is therefore set by the reference resistor and does not move with VCLAMP, VDD or the MOS corner. A cell in the kilohms, a partly broken-down dielectric, lands on the side that its resistance gives, by a wide margin on the sense node.
+
+```
+              +-----+
+  VDD ------->| por |--------------+---------------------------> POR_N
+              +-----+              v
+  PD  --------------------->+------------+
+  CLK --------------------->| gibor_seq  |---------------------> READY, WORD[255:0]
+                            +-+---+----+-+
+                           EN |   |SAE | WL_SEL[15:0]
+                  +-----------+   |    v
+                  v           |   |  +-----------+ WL[15:0] +----------+
+              +------+        |   |  | wl_driver |--------->| af_array |
+              | bias |        |   |  |    x16    |          |  16 x 16 |
+              +--+---+        v   v  +-----------+          +----+-----+
+          VCLAMP +------>+----------------------+   BL[15:0]     |
+                         | sense_core x4        |<---------------+
+                         | reference column,    |
+                         | four slices each     +--> SA_Q[15:0] to gibor_seq
+                         +----------------------+
+```
+
+## Results
+
+The figures come from the schematic (transistors with junction areas and estimated wire loads) at the corners that each row names. The sense core is not drawn yet, so no figure is from an extracted layout. The table is the specification's, and each figure names the bench that made it.
+
+RESULTS_TABLE
+
+## Use
+
+Two commands set up and check the macro on a fresh machine that has the PDK and the tools below:
+
+| command | what it does |
+|---|---|
+| `make` | builds the antifuse model and the co-simulated sequencer, then simulates the whole macro's wake-up at the typical corner and prints its figures |
+| `make test` | runs the measurement scripts' tests, then `signoff run signoff/gibor.toml` over every corner, mismatch sample and planted fault |
+
+The project needs ngspice 45 with its d_cosim code model, OpenVAF, Verilator, Icarus Verilog, Python 3 with pytest, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff` judges every row of the specification and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. While rows stay open the verdict is `SIGNOFF OPEN`, and the open rows with their reasons are listed in `signoff/pending`.
+
+## Files
+
+| path | content |
+|---|---|
+| `va/antifuse.va` | antifuse cell as a resistor with a plate capacitance, compiled by OpenVAF |
+| `spice/` | one block a file: `af_array`, `wl_driver`, `bias`, `por`, `sense_core`, and the top `gibor_analog` |
+| `rtl/gibor_seq.sv` | sequencer and 256-bit shadow register |
+| `rtl/gibor_cosim.sv` | wrapper for ngspice's d_cosim, with a 9-bit error count against the expected pattern |
+| `benches/` | ngspice testbenches, one for each figure of the specification |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, test patterns (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `doc/` | design review table and design failures |
