@@ -2,7 +2,7 @@
 .subckt por VDD VSS POR_N
 
 * reference branch
-XRA1 VDD A1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRA1 VDD A1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100 $ 1400 um in all, about 8 Mohm
 XRA2 A1 A2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRA3 A2 A3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRA4 A3 A4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
@@ -16,12 +16,12 @@ XRA11 A10 A11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRA12 A11 A12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRA13 A12 A13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRA14 A13 VA VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XQA VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQA VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit, the vbe side
 
 * ptat branch
 * VB passes VA once this branch carries VT ln 8 over XRD, so the trip is a VBE
 * plus a PTAT term that only ratios of like resistors set.
-XRH VDD B0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
+XRH VDD B0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50 $ top of the ptat branch, hysteresis tap
 XRB1 B0 B1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
 XRB2 B1 B2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRB3 B2 B3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
@@ -36,8 +36,8 @@ XRB11 B10 B11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRB12 B11 B12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRB13 B12 B13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRB14 B13 VB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRD VB E VSS sky130_fd_pr__res_xhigh_po w=0.35 l=105
-XQB1 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRD VB E VSS sky130_fd_pr__res_xhigh_po w=0.35 l=105 $ sets the ptat term, vt ln 8 across it at the trip
+XQB1 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight units for the ln 8 ratio
 XQB2 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQB3 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQB4 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -47,15 +47,15 @@ XQB7 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQB8 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * hysteresis
-XMH B0 DIS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMH B0 DIS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shorts XRH while VDD is low, about 45 mV of hysteresis
 
 * comparator
 * OUT is on the VA side, so it sits low while the pair is starved at low VDD.
-XMN1 OUT VA TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2 D2 VB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRT1 TAIL T1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XMN1 OUT VA TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, offset small beside the 45 mV hysteresis
+XMN2 D2 VB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMN1
+XMP1 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, low current
+XMP2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMP1
+XRT1 TAIL T1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100 $ tail of about 1.7 Mohm
 XRT2 T1 T2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRT3 T2 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 
@@ -63,39 +63,39 @@ XRT3 T2 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 * On a fast ramp VA and VB lag and the pair carries almost nothing, so OUT
 * would follow VDD through its capacitance. The current of XCK is mirrored
 * onto OUT while VDD rises, and is negligible on a slow ramp.
-XCK VDD K sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XMK1 K K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMK2 OUT K VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCK VDD K sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, couples the ramp rate
+XMK1 K K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror input, long for low leakage
+XMK2 OUT K VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice XMK1
 
 * low supply flag
-XMN3 DIS OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMP3 DIS OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMN3 DIS OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives two gates
+XMP3 DIS OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nmos
 
 * rc delay
-XRC1 VDD C1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRC1 VDD C1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100 $ 1.47 Mohm in two halves
 XRC2 C1 RC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XCRC RC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XMD RC DIS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCRC RC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, 2.6 us at tt
+XMD RC DIS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the capacitor well within a dip
 
 * schmitt trigger
-XMS1 SP RC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS1 SP RC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, limits the crossing current
 XMS2 SO RC SP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMS3 SP SO VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMS4 SN RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS3 SP SO VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback for the upper threshold
+XMS4 SN RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, limits the crossing current
 XMS5 SO RC SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMS6 SN SO VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS6 SN SO VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback for the lower threshold
 
 * release gate
-XMG1 G SO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG1 G SO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor of the trigger and the low flag
 XMG2 G DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG3 GP SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMG3 GP SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair, twice the width
 XMG4 G DIS GP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * output buffer
-XMO1 GB G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMO1 GB G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum first stage
 XMO2 GB G VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMO3 POR_N GB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMO4 POR_N GB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMO4 POR_N GB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives a kit buffer and 20 fF
 
 * wire loads
 Cw1 VA VSS 2f
