@@ -1,68 +1,51 @@
 bias start-up from zero and on a supply ramp
 .include $ROOT/spice/bias.spice
 
+.include $ROOT/spice/sense_core.spice
+
+* A column as a sense core sees it, a programmed cell whose access gate
+* follows EN in place of its wordline
 .model afcell antifuse
-
-* One sense core as VCLAMP sees it, sized as in the sense core. Each latch
-* input pair is reduced to its gate load, and each slice reads a programmed
-* cell whose access gate follows EN in place of its wordline.
-.subckt ref_load VCLAMP EN TOP VDD VSS
-XM1 VP VP TOP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 VP VCLAMP RBL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1 RBL RA VSS sky130_fd_pr__res_high_po w=0.69 l=105
-XM3 RA EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS1 VCLAMP VP EN ENB VDD VSS slice
-XS2 VCLAMP VP EN ENB VDD VSS slice
-XS3 VCLAMP VP EN ENB VDD VSS slice
-XS4 VCLAMP VP EN ENB VDD VSS slice
-
-* power-down levels
-XM4 VP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM5 RBL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM6 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM7 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* reference bitline 50 fF, mirror gate line 20 fF
-Cw1 RBL VSS 50f
-Cw2 VP VSS 20f
-.ends ref_load
-
-.subckt slice VCLAMP VP EN ENB VDD VSS
-XM1 SN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 SN VCLAMP BL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt column BL EN VSS
 N1 BL CELL afcell r=150
-XM3 CELL EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM1 CELL EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Cw1 BL VSS 15f
+.ends column
 
-* latch inputs
-XM4 VSS SN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM5 VSS VP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* power-down levels
-XM6 SN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM7 BL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* bitline of sixteen cells 60 fF, sense node 3 fF
-Cw1 BL VSS 60f
-Cw2 SN VSS 3f
-.ends slice
-
-* four sense cores and the VCLAMP route of about 400 um, 40 fF
+* four sense cores with their columns and the VCLAMP route of about 400 um, 40 fF
+* The first core has a supply of its own, so its current can be taken alone.
 .subckt macro_load VCLAMP EN TOP VDD VSS
-X1 VCLAMP EN TOP VDD VSS ref_load
-X2 VCLAMP EN VDD VDD VSS ref_load
-X3 VCLAMP EN VDD VDD VSS ref_load
-X4 VCLAMP EN VDD VDD VSS ref_load
+XSC0 BL0 BL1 BL2 BL3 VCLAMP EN VSS Q0 Q1 Q2 Q3 TOP VSS sense_core
+XSC1 BL4 BL5 BL6 BL7 VCLAMP EN VSS Q4 Q5 Q6 Q7 VDD VSS sense_core
+XSC2 BL8 BL9 BL10 BL11 VCLAMP EN VSS Q8 Q9 Q10 Q11 VDD VSS sense_core
+XSC3 BL12 BL13 BL14 BL15 VCLAMP EN VSS Q12 Q13 Q14 Q15 VDD VSS sense_core
+XC0 BL0 EN VSS column
+XC1 BL1 EN VSS column
+XC2 BL2 EN VSS column
+XC3 BL3 EN VSS column
+XC4 BL4 EN VSS column
+XC5 BL5 EN VSS column
+XC6 BL6 EN VSS column
+XC7 BL7 EN VSS column
+XC8 BL8 EN VSS column
+XC9 BL9 EN VSS column
+XC10 BL10 EN VSS column
+XC11 BL11 EN VSS column
+XC12 BL12 EN VSS column
+XC13 BL13 EN VSS column
+XC14 BL14 EN VSS column
+XC15 BL15 EN VSS column
 Cw1 VCLAMP VSS 40f
 .ends macro_load
 
 * The zero-volt sources VI and VR measure the bias supply and the supply of
-* one reference column.
+* one sense core, its reference column and four slices.
 
-* case a: supply up, EN rises at 1 us and falls at 5 us
+* case a: supply up, EN rises at 1.5 us and falls at 4 us
 VDDA VDDA 0 {vdd}
 VIA VDDA BIASA 0
 VRA VDDA TOPA 0
-VENA ENSRCA 0 pulse(0 {vdd} 1u 1n 1n 4u 20u)
+VENA ENSRCA 0 pulse(0 {vdd} 1.5u 1n 1n 2.5u 20u)
 RENA ENSRCA ENINA 1k
 XBA ENINA 0 0 VDDA VDDA EN_A sky130_fd_sc_hd__buf_2
 XDA EN_A VCLAMPA BIASA 0 bias
@@ -77,32 +60,36 @@ XBB ENINB 0 0 VDDB VDDB EN_B sky130_fd_sc_hd__buf_2
 XDB EN_B VCLAMPB BIASB 0 bias
 XLB VCLAMPB EN_B TOPB VDDB 0 macro_load
 
-.save v(VDDA) v(EN_A) v(XLA.X1.VP) v(XLA.X1.RBL) v(XDA.RBL) i(VIA) i(VRA) v(VDDB) i(VRB)
+* the default reltol lets the slow tail of the reference current lag by
+* more than the 1 % band until the next breakpoint
+.option reltol=1e-4
+
+.save v(VDDA) v(EN_A) v(XLA.XSC0.VP) v(XLA.XSC0.BLR) v(XDA.RBL) i(VIA) i(VRA) v(VDDB) i(VRB)
 
 .control
 * every node starts at 0 V, so the beta multiplier must start on its own
-tran 0.5n 8u uic
+tran 0.5n 6u uic
 
-* final values with EN high
-meas tran i_fin_a avg i(VRA) from=4.5u to=5u
-meas tran i_fin_b avg i(VRB) from=4.5u to=5u
-meas tran v_fin_a avg v(XLA.X1.RBL) from=4.5u to=5u
-meas tran v_vp_a avg v(XLA.X1.VP) from=4.5u to=5u
-meas tran v_rep_a avg v(XDA.RBL) from=4.5u to=5u
-meas tran i_on avg i(VIA) from=4.5u to=5u
-meas tran i_off avg i(VIA) from=7u to=8u
+* final values with EN high, the core carrying five times the reference current
+meas tran i_fin_a avg i(VRA) from=3.5u to=4u
+meas tran i_fin_b avg i(VRB) from=3.5u to=4u
+meas tran v_fin_a avg v(XLA.XSC0.BLR) from=3.5u to=4u
+meas tran v_vp_a avg v(XLA.XSC0.VP) from=3.5u to=4u
+meas tran v_rep_a avg v(XDA.RBL) from=3.5u to=4u
+meas tran i_on avg i(VIA) from=3.5u to=4u
+meas tran i_off avg i(VIA) from=5u to=6u
 
 * A bias that never starts leaves a final current near zero, whose 1 % band
 * is crossed by noise. Stop the run instead.
-if i_fin_a < 1u
+if i_fin_a lt 1u
   echo "Error: case a reference current $&i_fin_a A, the bias did not start"
 end
-if i_fin_b < 1u
+if i_fin_b lt 1u
   echo "Error: case b reference current $&i_fin_b A, the bias did not start"
 end
 
 * start of each case
-meas tran v_top avg v(VDDA) from=4.5u to=5u
+meas tran v_top avg v(VDDA) from=3.5u to=4u
 let v_half = v_top/2
 meas tran t_en when v(EN_A)=v_half rise=1
 let v_near = 0.99*v_top
@@ -111,13 +98,13 @@ meas tran t_up when v(VDDB)=v_near rise=1
 * last entry into the 1 % band before EN falls
 let band_a = abs(i(VRA) - i_fin_a) - 0.01*i_fin_a
 let band_b = abs(i(VRB) - i_fin_b) - 0.01*i_fin_b
-meas tran t_in_a when band_a=0 cross=last from=0.5u to=5u
-meas tran t_in_b when band_b=0 cross=last from=0 to=5u
+meas tran t_in_a when band_a=0 cross=last from=1u to=4u
+meas tran t_in_b when band_b=0 cross=last from=0 to=4u
 
 let t_settle_a_us = (t_in_a - t_en)*1e6
 let t_settle_b_us = (t_in_b - t_up)*1e6
 let t_settle_us = max(t_settle_a_us, t_settle_b_us)
-let i_ref_ua = i_fin_a*1e6
+let i_ref_ua = i_fin_a*1e6/5
 let v_bl_mv = v_fin_a*1e3
 let v_ds_clamp_mv = (v_vp_a - v_fin_a)*1e3
 let v_rep_mv = v_rep_a*1e3

@@ -20,3 +20,33 @@ Offset from minimum-length latch devices
 
 Wider input pair raised the offset
    An input pair of w=8, l=0.5 in place of w=4, l=1 raised the offset sigma to 19 mV over nine samples at tt. The cause was not found, and the pair was restored to w=4, l=1.
+
+Bias start-up leg stayed on
+   The start-up detector was smaller than a unit of the beta multiplier's NMOS, so the weak pull-up overpowered it at ss and 1.8 V and at fs_cold, and the start-up leg never released. The detector is now a full unit.
+
+Slow bias start-up at ss_cold
+   The start-up device ran from the PMOS gate line to the NMOS gate line, whose level near 0.6 V left it barely on, and settling took 0.35 us at ss_cold. It now pulls the PMOS gate line to VSS.
+
+Floating node from a bias cascode
+   A cascode on the degenerated NMOS left a node floating with EN low, which raised the off current eightfold and widened the temperature spread. The cascode was removed.
+
+Model bin with a negative Pclm
+   A pfet of w=0.42, l=20 falls in a kit bin whose Pclm is negative at ss, which ngspice reports as fatal without ng_nomodcheck. The start-up pull-up is w=0.5, l=20.
+
+Bias settling read late at the default tolerance
+   At the default reltol the slow tail of the reference current lagged by more than 1 % until the next breakpoint. The bias_start deck sets reltol to 1e-4 and places EN away from the supply-ramp breakpoint.
+
+Bias mirror headroom
+   With pfet_01v8 mirror devices the bias's PMOS gate line sat about 1.27 V below VDD, which left little headroom at ss_cold. The mirror uses pfet_01v8_lvt.
+
+POR output on the wrong side of the comparator
+   The first detector took its output from the side that rises while the comparator is starved at low VDD, and POR_N went high between 0.33 V and 1.0 V of the ramp. The output is now taken on the single-pnp side, which stays low until the comparator has current.
+
+POR released early on a fast ramp
+   On a 1 us ramp the comparator output followed VDD through its capacitance and briefly released the detector. A 34 fF capacitor from VDD feeds an NMOS mirror that holds the output low while VDD rises, which costs about 0.1 nA on a 1 ms ramp.
+
+Power-down leakage of short PMOS devices
+   The whole macro drew 6.4 uA at ff_hot in power-down against a limit of 2 uA. Minimum-length pfet_01v8 devices that are off in power-down leak about 52 nA per um there, and the latch output buffers and wordline drivers held 6 um of them in each slice and 4 um in each driver. These devices are pfet_01v8_hvt, which leaks about 0.07 nA per um, and the macro now draws 0.49 uA, of which 0.485 uA is the POR.
+
+Inverted comparisons in ngspice control blocks
+   In a .control block a bare ``<`` or ``>`` is taken as a file redirection, so the first marginal bench wrote to a file named after a vector and printed no error count. The benches use ``lt`` and ``gt``.

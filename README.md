@@ -24,6 +24,23 @@ Each bitline is held near 0.2 V by an NMOS clamp. Its current is compared with t
                          +----------------------+
 ```
 
+## Operation
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V, -40 C to 85 C |
+| CLK | input | 20 MHz, running whenever a read may happen |
+| PD | input | high holds the analog blocks off, a falling edge starts a read |
+| POR_N | output | low while VDD is below the power-on trip |
+| READY | output | high once WORD holds a complete read since the last reset |
+| WORD[255:0] | output | bit 16r+c is cell (r, c), 1 for a programmed (low-resistance) cell |
+
+A falling edge of PD, synchronised in two flops, raises EN, which starts the bias, the reference columns and the clamps. After 12 clocks each row takes two clocks. WL_SEL[r] rises at the first edge, SAE at the second, and at the third the sixteen latch outputs are loaded into WORD[16r+15:16r] while the next row is selected. READY rises after row 15, and EN falls with it, so the analog blocks are off whatever PD does. PD resets the read state asynchronously, so a rising PD stops a read at once even when CLK stops with it, and READY then stays low. WORD keeps its value in power-down, and each row of the shadow register is clocked through its own clock gate.
+
+After POR_N rises, the first read waits 65536 clocks (3.28 ms), which covers a linear supply ramp to 1.62 V of up to 12 ms with PD tied low. A slower supply must keep PD high until VDD is within range. A PD falling edge after POR_N has risen, where PD was high at some time after POR_N rose, ends the wait at once, so a wake-up takes 3 us from any such release. Only a PD held low since power-on waits the full count. The transistor benches set the count to 4 and say so, and the logic testbench (`rtl/tb/gibor_seq_tb.sv`) runs the shipped value.
+
+In power-down EN is low. The bias pulls its gates to the rails, VCLAMP and every bitline sit at VSS, VP and every sense node at VDD, the latches are in reset and every wordline is low. Only the POR detector draws current.
+
 ## Results
 
 The figures come from the schematic (transistors with junction areas and estimated wire loads) at the corners that each row names. The sense core is not drawn yet, so no figure is from an extracted layout. The table is the specification's, and each figure names the bench that made it.
