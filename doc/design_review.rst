@@ -71,7 +71,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
      - At ss_cold the reference current falls to 2.7 uA, under the plan's floor of 3 uA.
      - moderate
      - Reference current budget of 2.5 uA to 6 uA.
-     - ``benches/bias_start.sp`` prints i_ref_ua and v_bl_mv at every corner; marginal at ss_cold.
+     - ``benches/bias_start.sp`` prints the reference bitline voltage (v_bl_mv) and the mean branch current of one sense core (i_ref_ua) at every corner; marginal and wakeup at ss_cold.
    * - R13
      - The logic flow's figure names do not match the locked rows.
      - moderate

@@ -18,8 +18,11 @@ Latch decided by its cross-coupled pair
 Offset from minimum-length latch devices
    With the cross-coupled devices at w=1, l=0.15 the offset sigma was 5.6 mV over nine samples at tt, because the kit's mismatch grows steeply below l=0.5. The cross-coupled devices and the clock switches are now w=4, l=0.5, which gave 4.8 mV over nine samples.
 
-Wider input pair raised the offset
-   An input pair of w=8, l=0.5 in place of w=4, l=1 raised the offset sigma to 19 mV over nine samples at tt. The cause was not found, and the pair was restored to w=4, l=1.
+Wide input pairs raised the offset
+   An input pair of w=8, l=0.5 in place of w=4, l=1 raised the offset sigma to 19 mV over nine samples at tt, and an lvt pair of w=8, l=1.5 gave 15 mV. A wide pair holds the nodes under it near VSS, so it works in triode while the latch integrates, and its gain over the cross-coupled pairs falls. The pair is now narrow and long (lvt, w=3, l=4), which keeps it saturated.
+
+Latch too slow at ss_cold
+   With a regular-threshold input pair (w=2, l=2) the whole macro read 120 bits wrong at ss_cold and the marginal bench missed in 14 of 20 samples there, although SN and VP were 620 mV apart. VP sits near 0.66 V at ss_cold, under the input pair's threshold at -40 C, so neither side discharged within the strobe. The input pair is nfet_01v8_lvt, and the cross-coupled pairs were lengthened to l=1 to win back the offset that the lvt mismatch costs (3.3 mV over twelve samples at tt).
 
 Bias start-up leg stayed on
    The start-up detector was smaller than a unit of the beta multiplier's NMOS, so the weak pull-up overpowered it at ss and 1.8 V and at fs_cold, and the start-up leg never released. The detector is now a full unit.
@@ -50,3 +53,6 @@ Power-down leakage of short PMOS devices
 
 Inverted comparisons in ngspice control blocks
    In a .control block a bare ``<`` or ``>`` is taken as a file redirection, so the first marginal bench wrote to a file named after a vector and printed no error count. The benches use ``lt`` and ``gt``.
+
+Latch node driven under VSS at enable
+   With the sense nodes held at VDD in power-down, each SN fell to the bitline level when EN rose, and the large gate of the input pair coupled the floating node under it to -0.22 V. The clock switch above it then conducted from VDD for microseconds, and the bias_start figure, which takes a sense core's supply current, read 1.2 us at tt. A reset device on that node, gated by the inverted strobe, cured it but raised the offset sigma to 13 mV, because its mismatch acts while the strobe turns on. The sense nodes are now held at VSS in power-down, so they rise at enable and never drive that node under VSS.

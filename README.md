@@ -39,7 +39,7 @@ A falling edge of PD, synchronised in two flops, raises EN, which starts the bia
 
 After POR_N rises, the first read waits 65536 clocks (3.28 ms), which covers a linear supply ramp to 1.62 V of up to 12 ms with PD tied low. A slower supply must keep PD high until VDD is within range. A PD falling edge after POR_N has risen, where PD was high at some time after POR_N rose, ends the wait at once, so a wake-up takes 3 us from any such release. Only a PD held low since power-on waits the full count. The transistor benches set the count to 4 and say so, and the logic testbench (`rtl/tb/gibor_seq_tb.sv`) runs the shipped value.
 
-In power-down EN is low. The bias pulls its gates to the rails, VCLAMP and every bitline sit at VSS, VP and every sense node at VDD, the latches are in reset and every wordline is low. Only the POR detector draws current.
+In power-down EN is low. The bias pulls its gates to the rails, VCLAMP, every bitline and every sense node sit at VSS, VP is at VDD, the latches are in reset and every wordline is low. Only the POR detector draws current.
 
 ## Results
 
