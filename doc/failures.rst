@@ -56,3 +56,6 @@ Inverted comparisons in ngspice control blocks
 
 Latch node driven under VSS at enable
    With the sense nodes held at VDD in power-down, each SN fell to the bitline level when EN rose, and the large gate of the input pair coupled the floating node under it to -0.22 V. The clock switch above it then conducted from VDD for microseconds, and the bias_start figure, which takes a sense core's supply current, read 1.2 us at tt. A reset device on that node, gated by the inverted strobe, cured it but raised the offset sigma to 13 mV, because its mismatch acts while the strobe turns on. The sense nodes are now held at VSS in power-down, so they rise at enable and never drive that node under VSS.
+
+Bias settling goal missed at ss_cold
+   With mirror units of pfet_01v8_lvt w=4, l=4 and the lvt input pairs of four latches on it, VP carried about 1.1 pF and slewed down from VDD on the reference current alone, so bias_start read 0.404 us at ss_cold against the goal of 0.4 us. The mirror units are now w=2, l=2, with the same W/L and so the same VP, and ss_cold settles in 0.31 us. The trip resistance spread grows with the smaller units, which the marginal bench covers with its sense-node margins of about 600 mV.

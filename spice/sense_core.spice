@@ -1,7 +1,7 @@
 .subckt sense_slice BL VP VCLAMP EN ENB SAE Q VDD VSS
 
 * current compare
-XMS SN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, lvt for headroom at ss_cold, 16 um2 for 3 % current match
+XMS SN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, lvt for headroom at ss_cold, 4 um2 keeps VP fast
 XMC SN VCLAMP BL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, same as the reference clamp
 
 * power-down levels
@@ -39,7 +39,7 @@ Cw2 Q VSS 10f $ about 100 um to the logic
 .subckt sense_core BL0 BL1 BL2 BL3 VCLAMP EN SAE Q0 Q1 Q2 Q3 VDD VSS
 
 * reference column
-XMP VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror master, one unit as in the slices
+XMP VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror master, one unit as in the slices
 XMC VP VCLAMP BLR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the column clamps
 XR BLR RA VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ 50 kohm, the trip resistance
 XMA RA EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the array access device
