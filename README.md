@@ -45,7 +45,29 @@ In power-down EN is low. The bias pulls its gates to the rails, VCLAMP, every bi
 
 The figures come from the schematic (transistors with junction areas and estimated wire loads) at the corners that each row names. The sense core is not drawn yet, so no figure is from an extracted layout. The table is the specification's, and each figure names the bench that made it.
 
-RESULTS_TABLE
+Every figure below is from the schematic, from one `signoff run signoff/gibor.toml` of the committed design on a clean clone (22.7 minutes on eight cores). Each row gives the worst value over the corners or samples that the row names, and the bench that printed it.
+
+| row | bench | limit | worst | where | status |
+|---|---|---|---|---|---|
+| read_typical | wakeup | 0 bits | 0 bits | tt | met |
+| read_corners | wakeup | 0 bits | 0 bits | all five corners | met |
+| read_permuted (project row) | wakeup_permuted | 0 bits | 0 bits | tt | met |
+| wake_time | wakeup | at most 3 us | 2.40 us | ss_cold | met |
+| wake_time_stretch | wakeup | at most 1.5 us | 2.40 us | ss_cold | missed, stretch |
+| wake_current | wakeup | at most 400 uA | 82.5 uA | tt | met |
+| offset_sigma | offset | at most 5 mV | 4.41 mV | tt, 30 samples | met |
+| offset_sigma_stretch | offset | at most 3 mV | 4.41 mV | tt, 30 samples | missed, stretch |
+| marginal_read | marginal | 0 bits | 0 bits | five corners, 20 samples each | met |
+| por_trip | por_slow | 1.2 V to 1.55 V | 1.365 V to 1.378 V | fs_cold, ff_hot | met |
+| por_pulse | por_fast | at least 1 us | 2.01 us | ff_hot | met |
+| por_dip_pulse (goal) | por_fast | at least 1 us | 1.64 us | fs_cold | met |
+| bias_start | bias_start | at most 1 us, goal 0.4 us | 0.306 us | ss_cold | met |
+| pd_current | pd_current | at most 2 uA | 0.520 uA | ff_hot | met |
+| pd_por_current | pd_current | at most 1 uA | 0.485 uA | ff_hot | met |
+| seq_bench | seq_bench | 0 failures | 0 | logic simulation | met |
+| model_agreement, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations, seq_derate | | | | | not built yet, listed in `signoff/pending` |
+
+The wake-up current is that of the analog blocks and array on transistors. The sequencer runs in Verilator and draws nothing in these runs, and its own current from the routed netlist is not estimated yet. ngspice drops the temperature coefficient of res_xhigh_po, so the POR pulse and current at 85 C are as simulated, and in silicon the pulse is about 13 % shorter and the detector current about 15 % higher there. No figure is from an extracted layout, because the sense core is not drawn yet, and the rows that the specification sets on the extracted core (read_corners, wake_time, offset_sigma) are met on the schematic only.
 
 ## Use
 
