@@ -42,7 +42,8 @@ Cw1 VCLAMP VSS 40f
 * one sense core, its reference column and four slices.
 
 * case a: supply up, EN rises at 1.5 us and falls at 4 us
-VDDA VDDA 0 {vdd}
+VDDA VSUPA 0 {vdd}
+RSA VSUPA VDDA 1
 VIA VDDA BIASA 0
 VRA VDDA TOPA 0
 VENA ENSRCA 0 pulse(0 {vdd} 1.5u 1n 1n 2.5u 20u)
@@ -52,7 +53,8 @@ XDA EN_A VCLAMPA BIASA 0 bias
 XLA VCLAMPA EN_A TOPA VDDA 0 macro_load
 
 * case b: supply ramps from 0.2 us to 1.2 us with EN tied high
-VDDB VDDB 0 pwl(0 0 0.2u 0 1.2u {vdd})
+VDDB VSUPB 0 pwl(0 0 0.2u 0 1.2u {vdd})
+RSB VSUPB VDDB 1
 VIB VDDB BIASB 0
 VRB VDDB TOPB 0
 RENB VDDB ENINB 1k

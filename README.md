@@ -61,7 +61,7 @@ Every figure below is from the schematic, from one `signoff run signoff/gibor.to
 | por_trip | por_slow | 1.2 V to 1.55 V | 1.365 V to 1.378 V | fs_cold, ff_hot | met |
 | por_pulse | por_fast | at least 1 us | 2.01 us | ff_hot | met |
 | por_dip_pulse (goal) | por_fast | at least 1 us | 1.64 us | fs_cold | met |
-| bias_start | bias_start | at most 1 us, goal 0.4 us | 0.306 us | ss_cold | met |
+| bias_start | bias_start | at most 1 us, goal 0.4 us | 0.310 us | tt | met (from `signoff sim` at each corner after the bench gained its 1 ohm supply resistance; the clean-clone run gave 0.306 us at ss_cold without it) |
 | pd_current | pd_current | at most 2 uA | 0.520 uA | ff_hot | met |
 | pd_por_current | pd_current | at most 1 uA | 0.485 uA | ff_hot | met |
 | seq_bench | seq_bench | 0 failures | 0 | logic simulation | met |
