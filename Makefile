@@ -6,7 +6,7 @@ PATTERNS := checkerboard permuted
 .PHONY: all build read test pytest signoff array clean
 all: read
 
-build: build/antifuse.osdi cosim $(PATTERNS:%=build/cases/%.params)
+build: build/antifuse.osdi cosim $(PATTERNS:%=build/cases/%.params) build/gds/sense_core.gds
 
 build/antifuse.osdi: va/antifuse.va
 	@mkdir -p $(@D)
@@ -19,6 +19,8 @@ build/cases/%.params: tests/cases/%.txt scripts/pattern.py
 
 include mk/cosim.mk
 include mk/seq.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 # whole macro at the typical corner
 read: build
@@ -29,8 +31,12 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run, and either failing fails the target
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run signoff/sense_core.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 array:
 	$(PYTHON) scripts/af_array.py > spice/af_array.spice

@@ -15,10 +15,10 @@ Cw1 BL VSS 15f
 * four sense cores with their columns and the VCLAMP route of about 400 um, 40 fF
 * The first core has a supply of its own, so its current can be taken alone.
 .subckt macro_load VCLAMP EN TOP VDD VSS
-XSC0 BL0 BL1 BL2 BL3 VCLAMP EN VSS Q0 Q1 Q2 Q3 TOP VSS sense_core
-XSC1 BL4 BL5 BL6 BL7 VCLAMP EN VSS Q4 Q5 Q6 Q7 VDD VSS sense_core
-XSC2 BL8 BL9 BL10 BL11 VCLAMP EN VSS Q8 Q9 Q10 Q11 VDD VSS sense_core
-XSC3 BL12 BL13 BL14 BL15 VCLAMP EN VSS Q12 Q13 Q14 Q15 VDD VSS sense_core
+XSC0 BL0 BL1 BL2 BL3 VCLAMP EN VSS VSS Q0 Q1 Q2 Q3 TOP VSS sense_core
+XSC1 BL4 BL5 BL6 BL7 VCLAMP EN VSS VSS Q4 Q5 Q6 Q7 VDD VSS sense_core
+XSC2 BL8 BL9 BL10 BL11 VCLAMP EN VSS VSS Q8 Q9 Q10 Q11 VDD VSS sense_core
+XSC3 BL12 BL13 BL14 BL15 VCLAMP EN VSS VSS Q12 Q13 Q14 Q15 VDD VSS sense_core
 XC0 BL0 EN VSS column
 XC1 BL1 EN VSS column
 XC2 BL2 EN VSS column
@@ -70,9 +70,10 @@ XLB VCLAMPB EN_B TOPB VDDB 0 macro_load
 
 .control
 * every node starts at 0 V, so the beta multiplier must start on its own
-tran 0.5n 6u uic
+tran 0.5n 6u 0 0.5n uic
 
-* final values with EN high, the core carrying five times the reference current
+* final values with EN high, the core carrying fifteen times the reference current,
+* once in its reference column, once in each slice and ten times in the copy of VP
 meas tran i_fin_a avg i(VRA) from=3.5u to=4u
 meas tran i_fin_b avg i(VRB) from=3.5u to=4u
 meas tran v_fin_a avg v(XLA.XSC0.BLR) from=3.5u to=4u
@@ -106,7 +107,7 @@ meas tran t_in_b when band_b=0 cross=last from=0 to=4u
 let t_settle_a_us = (t_in_a - t_en)*1e6
 let t_settle_b_us = (t_in_b - t_up)*1e6
 let t_settle_us = max(t_settle_a_us, t_settle_b_us)
-let i_ref_ua = i_fin_a*1e6/5
+let i_ref_ua = i_fin_a*1e6/15
 let v_bl_mv = v_fin_a*1e3
 let v_ds_clamp_mv = (v_vp_a - v_fin_a)*1e3
 let v_rep_mv = v_rep_a*1e3

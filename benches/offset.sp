@@ -28,14 +28,14 @@ CwCL VCLAMP 0 40f
 VSAE SAE_S 0 pwl(0 0 2n 0 2.3n {vdd})
 RSSA SAE_S SAE_A 200
 XBSA SAE_A 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_2
-XDUT BL0 BL1 BL2 BL3 VCLAMP VDD SAE Q0 Q1 Q2 Q3 VDD 0 sense_core
+XDUT BL0 BL1 BL2 BL3 VCLAMP VDD 0 SAE Q0 Q1 Q2 Q3 VDD 0 sense_core
 XL0 Q0 0 0 VDD VDD L0 sky130_fd_sc_hd__buf_2
 XL1 Q1 0 0 VDD VDD L1 sky130_fd_sc_hd__buf_2
 XL2 Q2 0 0 VDD VDD L2 sky130_fd_sc_hd__buf_2
 XL3 Q3 0 0 VDD VDD L3 sky130_fd_sc_hd__buf_2
 
 * slice 0 sense node held at the mirror gate plus the step
-ESTEP xdut.xs0.sn 0 xdut.vp STEP 1
+ESTEP xdut.sn0 0 xdut.vp STEP 1
 VSTEP 0 STEP dc 0
 
 .control
@@ -46,7 +46,7 @@ let count = 0
 while count lt 14
   let middle = (low + high)/2
   alter vstep dc = $&middle
-  tran 0.02n 12n
+  tran 0.02n 12n 0 0.02n
   meas tran q find v(q0) at=11.5n
   meas tran supply find v(vdd) at=11.5n
   if q gt supply/2

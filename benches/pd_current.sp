@@ -12,21 +12,22 @@ RSP VSUPP VDDP 1
 VSL VSUPL 0 pwl(0 0 2u {vdd})
 RSL VSUPL VDDL 1
 
-* PD falls at 6 us and rises again in row 5 of the read, and the clock stops 50 ns later
-VCLK CLK_S 0 pulse(0 {vdd} 3u 0.5n 0.5n 24.5n 50n 85)
-VPD PD_S 0 pwl(0 0 2u {vdd} 6u {vdd} 6.0005u 0 7.2u 0 7.2005u {vdd})
+* PD falls 2 ns after a rising clock edge at 6 us and rises again in row 5 of
+* the read, and the clock stops 50 ns later
+VCLK CLK_S 0 pulse(0 {vdd} 5.5u 0.5n 0.5n 24.5n 50n 35)
+VPD PD_S 0 pwl(0 0 2u {vdd} 6.002u {vdd} 6.0025u 0 7.2u 0 7.2005u {vdd})
 RCLK CLK_S CLK 200
 RPD PD_S PD 200
 
 * macro
-XLOGIC CLK PD POR_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY EN SAE
+XLOGIC CLK PD POR_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY EN SAE EQ
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + ERR0 ERR1 ERR2 ERR3 ERR4 ERR5 ERR6 ERR7 ERR8 VDDL 0 gibor_logic
-XANALOG EN SAE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
+XANALOG EN SAE EQ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 POR_N VDD VDDP 0 gibor_analog
 XREADY READY 0 0 VDDL VDDL READY_IN sky130_fd_sc_hd__buf_2
 
-.tran 1n 28u
+.tran 1n 28u 0 2n
 
 .control
 save v(vdd) v(en) v(pd) i(vs) i(vsp)

@@ -22,7 +22,7 @@ VWINDOW WINDOW 0 pwl(0 -10 0.3u -10 0.31u 0 18.9u 0 19u 10 25u 10 25.1u -10 26u 
 BHALF ABOVE 0 v=v(POR_N)-0.5*v(VDD)+v(WINDOW)
 
 .option method=gear
-.tran 10n 50u
+.tran 10n 50u 0 10n
 
 .meas tran t_good when v(GOOD)=0 rise=1 from=0 to=10u
 .meas tran t_release when v(ABOVE)=0 rise=1 from=0.2u to=19.5u

@@ -16,7 +16,7 @@ CL LOAD 0 5f
 BHALF ABOVE 0 v=v(POR_N)-0.5*v(VDD)
 
 .option method=gear
-.tran 100n 1.2m
+.tran 100n 1.2m 0 100n
 
 * the first release once VDD is past 0.49 V, so an early glitch counts as the trip
 .meas tran trip_v find v(VDD) when v(ABOVE)=0 rise=1 from=0.3m to=1.2m

@@ -5,23 +5,25 @@
 VS VSUP 0 pwl(0 0 2u {vdd})
 RS VSUP VDD 1
 
-* clock from 3 us, PD released at 6 us, both through the source resistance of the chip's logic
-VCLK CLK_S 0 pulse(0 {vdd} 3u 0.5n 0.5n 24.5n 50n)
-VPD PD_S 0 pwl(0 0 2u {vdd} 6u {vdd} 6.0005u 0)
+* clock from 5.5 us, both through the source resistance of the chip's logic
+* PD falls 2 ns after the rising clock edge at 6 us, so the first synchroniser
+* flop takes it one clock later at every corner, the longest path
+VCLK CLK_S 0 pulse(0 {vdd} 5.5u 0.5n 0.5n 24.5n 50n)
+VPD PD_S 0 pwl(0 0 2u {vdd} 6.002u {vdd} 6.0025u 0)
 RCLK CLK_S CLK 200
 RPD PD_S PD 200
 
 * macro
-XLOGIC CLK PD POR_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY EN SAE
+XLOGIC CLK PD POR_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY EN SAE EQ
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + ERR0 ERR1 ERR2 ERR3 ERR4 ERR5 ERR6 ERR7 ERR8 VDD 0 gibor_logic
-XANALOG EN SAE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
+XANALOG EN SAE EQ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 POR_N VDD VDD 0 gibor_analog
 
 * the chip's READY input
 XREADY READY 0 0 VDD VDD READY_IN sky130_fd_sc_hd__buf_2
 
-.tran 0.2n 10u
+.tran 0.2n 9u 0 2n
 
 .control
 save v(vdd) v(pd) v(ready) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) v(err8) i(vs)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. Each finding below gives the failing case, its severity, the change made and the test or run that covers it. A second reading of the plan added the cases D1 and D2. Where a covering part is not built yet, the row names it, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had no part in it. Each finding below gives the failing case, its severity, the change made and the test or run that covers it. A second reading of the plan added the cases D1 and D2. R14 to R18 come from a review of the first landing, which ran the whole configuration and four extra read cases, and R19 to R24 from a second reading of the changed plan. Where a covering part is not built yet, the row names it, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,58 @@ The plan was reviewed before design work by readers who had no part in it. Each 
      - serious
      - A second wake-up run at tt reads a fixed pattern whose rows and columns all differ and which no reversal or swap of four-column groups preserves (``tests/cases/permuted.txt``).
      - ``benches/wakeup_permuted.sp`` (project row read_permuted); ``tests/test_pattern.py`` checks the pattern's asymmetry.
+   * - R14
+     - A cell read after the opposite value on its column is decided by the row before it. A 500 kOhm read after a 5 kOhm read gave 406 mV of SN minus VP at fs_cold against about 750 mV for a first read, and every cell of 30 to 80 kOhm read after the opposite value came out wrong at tt and ss_cold.
+     - serious
+     - An integrating read. At each row change SN is equalised to VEQ, a low-impedance copy of VP, and released with the new wordline on, so the latch decides on the sign of the net current at the balance point. The equalising switch is an lvt pair, because a regular pair left SN 166 mV above VP at ss_cold.
+     - ``benches/marginal.sp`` reads each 5 kOhm and 500 kOhm cell after the opposite value on all four columns and prints margin_mv (project row sense_margin, at least 300 mV, every corner, 20 samples).
+   * - R15
+     - offset_sigma was 4.41 mV over 30 samples on the schematic, against 5 mV on the extracted core, and 30 samples estimate a sigma only to about 13 %.
+     - moderate
+     - The latch's clock switches and cross-coupled pairs are twice as wide (8 um by 0.5 um and 8 um by 1 um), which gave 2.50 mV on the schematic, one attempt at the 3 mV stretch. The input pair then shrank from 12 um2 to 6 um2, because its gate is most of SN's capacitance and the integration at ss_cold needs the margin, and the sigma rose to 3.46 mV. Each latch is drawn as two mirrored halves.
+     - ``benches/offset.sp`` on the extracted core (offset_sigma, offset_sigma_stretch).
+   * - R16
+     - The five corners never combine a fast process and high temperature with the low supply, nor a slow process with low-corner passives.
+     - moderate
+     - The shortest bench of each block runs once at six crossings, outside CI.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.
+   * - R17
+     - ``.tran 0.2n 10u`` sets no maximum step, so each whole-macro run took about 17 minutes.
+     - moderate
+     - Every transient gives its maximum step, and the whole-macro benches start the clock 0.5 us before PD falls. The wakeup run at tt took 209 s against over 9 minutes before, with the same bit errors.
+     - CI wall time.
+   * - R18
+     - PD fell on a rising clock edge, so whether the first synchroniser flop took it depended on the corner's buffer delays.
+     - moderate
+     - PD falls 2 ns after a rising edge, so every corner measures the longest synchroniser path.
+     - ``benches/wakeup.sp`` and ``benches/wakeup_permuted.sp`` (wake_time).
+   * - R19
+     - A return held while SAE is low lets go only at the strobe, so SN minus VP is zero when the latch decides.
+     - serious
+     - EQ is its own sequencer output, a kit clock gate's high phase of the row's first clock with every wordline off. The wordline rises at the falling edge that ends EQ, and SAE at the next rising edge, so SN integrates for the low phase.
+     - ``benches/marginal.sp`` at the shipped timing (sense_margin); ``rtl/tb/gibor_seq_tb.sv`` checks EQ against WL_SEL and SAE (seq_bench).
+   * - R20
+     - Equalising SN to VP itself lets four slices pull the shared VP from 1.21 V to 0.32 V, and a precharge to a rail makes the trip depend on the integration time.
+     - serious
+     - SN is equalised to VEQ, the drain of a diode-connected copy of the reference column at ten times its current, never to VP or a rail. At five times, four sense nodes at VDD left VEQ 95 mV above VP at the end of the pulse at ss_cold in one mismatch sample.
+     - ``benches/marginal.sp`` with all four columns switching the same way (sense_margin); model_agreement, pending.
+   * - R21
+     - A return device that conducts while SAE is low joins VP and SN in power-down, about 0.1 mA a core.
+     - serious
+     - EQ is reset by PD with the rest of the read state, its switch is off with EQ low, and VEQ's copy is off with EN.
+     - ``benches/pd_current.sp`` at ff_hot, which raises PD in the middle of a read (pd_current).
+   * - R22
+     - wake_time and wake_time_stretch read the same figure, so a second timing would leave sense_margin testing the other one.
+     - serious
+     - One timing ships, rows of two clocks, and every binding row is judged at it. The one-clock attempt comes after the model, flow and datasheet.
+     - wakeup, marginal and bias_start at the shipped timing.
+   * - R23
+     - Once the core is drawn, a fault patched into ``spice/sense_core.spice`` moves nothing, a resistor strap passes LVS, and a bench under a layout fault can probe only labelled nets.
+     - serious
+     - The layout fault is a slip that LVS sees, planted in ``layout/sense_core.py``. VP, VEQ, BLR and SN0 to SN3 are labelled in the top cell.
+     - The [[fault]] entries of ``signoff/sense_core.toml`` and ``signoff/gibor.toml``.
+   * - R24
+     - A 150 Ohm cell read after a blank cell drew 39.8 uA from the column at ff_hot, while SN discharged through a clamp that passes about nine times the reference current into a grounded bitline.
+     - serious
+     - SN now starts from VEQ, the clamp is w=0.5, l=1, so its gate charge adds little when the bitline falls, and the balance load's access device sits at the bitline end. The peak is 17.9 uA at ff_hot over 20 samples on the schematic. EQ never feeds a selected column.
+     - ``benches/marginal.sp`` prints i_column_peak_ua (project row column_current, at most 20 uA, every corner, 20 samples).

@@ -59,3 +59,19 @@ Latch node driven under VSS at enable
 
 Bias settling goal missed at ss_cold
    With mirror units of pfet_01v8_lvt w=4, l=4 and the lvt input pairs of four latches on it, VP carried about 1.1 pF and slewed down from VDD on the reference current alone, so bias_start read 0.404 us at ss_cold against the goal of 0.4 us. The mirror units are now w=2, l=2, with the same W/L and so the same VP, and ss_cold settles in 0.31 us. The trip resistance spread grows with the smaller units, which the marginal bench covers with its sense-node margins of about 600 mV.
+
+Column current at a wordline edge
+   The first integrating slice drew a 22.8 uA peak from the column at tt when a 150 Ohm cell followed a blank one, against the 20 uA limit. The clamp (w=1, l=2) carried about 11 fF of gate charge at its source, and the balance load's resistor hung on the bitline, so both emptied into the cell when its wordline rose. The clamp became w=0.5, l=1 with the same W/L, in every copy, and the balance load's access device moved to the bitline end, which gave 17.9 uA at ff_hot over 20 samples on the schematic. The marginal bench also loads each wordline with the other twelve gates of its row, as in the array.
+
+   The drawn core put the peak back at 22.0 uA at ff_hot over 20 samples. About half of it is the core's own bitline capacitance (about 3.4 fF of wire and the clamp's source) emptying into the cell within 0.2 ns of the wordline edge. A longer clamp, a resistor in series with the clamp and a resistor in series with the clamp's gate were each tried on the schematic and gave 22.7 uA to 27.1 uA, because each adds charge at the bitline or a step across the resistor. The wordline driver's pull-up is now a weak hvt pfet (w=0.42, l=0.5), so the wordline rises in about 1 ns and the bitline falls over about half a nanosecond. The peak is 17.1 uA at ff_hot over 20 samples with the drawn core, and the read margins did not move.
+
+   A first floorplan of the drawn core, with the clamps grouped in the middle, hung 7 fF to 13 fF of wire on each bitline and gave 23.9 uA at tt and 30.4 uA at ff_hot. Each clamp now sits over its own slice, with the bitline devices in that slice's top row.
+
+Sense node left far from VP after the equalise pulse
+   With a regular-Vt transmission gate (nfet w=0.42 and pfet_01v8_hvt w=0.84), SN was still 166 mV above VP when EQ fell at ss_cold, where SN sits near 0.7 V and neither device has overdrive, so a 43 kOhm cell read on the wrong side of VP. The gate is an nfet_01v8_lvt (w=1) and a pfet_01v8_lvt (w=2, l=0.35), which leaves SN within 5 mV of VP.
+
+Equalise switch leakage in power-down
+   The lvt switch put VEQ at VDD over a grounded SN in power-down, and the macro drew 9.4 uA at ff_hot against the 2 uA limit. VEQ is now held at VSS with the sense nodes, and an hvt pfet cuts the supply of the copy of VP.
+
+Layout rule slips in the first drawn slice
+   KLayout and Magic found contact straps on tall devices within 0.15 um of the gate bar, tap vias 0.15 um from source vias on the same track, two via1s merged into one at a dummy resistor's strap, and an n-tap outside the nwell at the cell edge. The gate bar was moved to 0.45 um above the diffusion, tap vias skip places near other vias, the dummy strap uses a single via2, and the tap diffusion sits 0.3 um inside the cell edge.

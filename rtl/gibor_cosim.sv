@@ -3,10 +3,10 @@ module gibor_cosim #(
   parameter int POWER_ON_CYCLES = 4
 ) (
   input  logic [18:0] din,
-  output logic [27:0] dout
+  output logic [28:0] dout
 );
 
-  logic ready, en, sae;
+  logic ready, en, sae, eq;
   logic [15:0] wl_sel;
   logic [255:0] word;
 
@@ -18,10 +18,11 @@ module gibor_cosim #(
     .ready(ready),
     .en(en),
     .sae(sae),
+    .eq(eq),
     .wl_sel(wl_sel),
     .word(word)
   );
 
-  assign dout = {9'($countones(word ^ PATTERN)), wl_sel, sae, en, ready};
+  assign dout = {9'($countones(word ^ PATTERN)), wl_sel, eq, sae, en, ready};
 
 endmodule

@@ -9,6 +9,7 @@ module gibor_seq #(
   output logic ready,
   output logic en,
   output logic sae,
+  output logic eq,
   output logic [15:0] wl_sel,
   output logic [255:0] word
 );
@@ -22,6 +23,7 @@ module gibor_seq #(
   logic pd_set, pd_meta, pd_sync;
   logic read_clear;
   logic seq_enable, seq_clk;
+  logic eq_enable, eq_clk;
   logic wait_done, served, start;
   logic [WAIT_BITS-1:0] wait_count;
   logic [BIAS_BITS-1:0] bias_count;
@@ -83,7 +85,6 @@ module gibor_seq #(
       served     <= 1'b0;
       en         <= 1'b0;
       sae        <= 1'b0;
-      wl_sel     <= '0;
       row        <= '0;
       bias_count <= '0;
     end else begin
@@ -97,9 +98,8 @@ module gibor_seq #(
           end
         BIAS:
           if (bias_count == BIAS_BITS'(BIAS_CYCLES - 1)) begin
-            state  <= SELECT;
-            row    <= '0;
-            wl_sel <= 16'd1;
+            state <= SELECT;
+            row   <= '0;
           end else begin
             bias_count <= bias_count + 1'b1;
           end
@@ -110,12 +110,10 @@ module gibor_seq #(
         SENSE: begin
           sae <= 1'b0;
           if (row == 4'd15) begin
-            state  <= FINISH;
-            wl_sel <= '0;
+            state <= FINISH;
           end else begin
-            state  <= SELECT;
-            row    <= row + 1'b1;
-            wl_sel <= wl_sel << 1;
+            state <= SELECT;
+            row   <= row + 1'b1;
           end
         end
         FINISH: begin
@@ -126,12 +124,35 @@ module gibor_seq #(
       endcase
     end
 
+  // equalise pulse
+  // the gate is open in the cycle before each row's first edge, so GCLK is the
+  // high phase of that clock and cannot glitch
+  assign eq_enable = (state == BIAS && bias_count == BIAS_BITS'(BIAS_CYCLES - 1))
+                   | (state == SENSE && row != 4'd15);
+
+  sky130_fd_sc_hd__dlclkp_1 eq_gate (
+    .CLK(seq_clk),
+    .GATE(eq_enable),
+    .GCLK(eq_clk)
+  );
+
+  // the gate latch holds its state while CLK is high, so a PD that stops the
+  // clock in the pulse must clear EQ here
+  assign eq = eq_clk & ~read_clear;
+
+  // wordline select on the falling edges, high for the low phase of the row's
+  // first clock and the high phase of its second
+  always_ff @(negedge seq_clk or posedge read_clear)
+    if (read_clear)           wl_sel <= '0;
+    else if (state == SELECT) wl_sel <= 16'd1 << row;
+    else                      wl_sel <= '0;
+
   // shadow register, one clock gate for each row
   for (genvar r = 0; r < 16; r++) begin : shadow
     logic load, load_clk;
     logic [15:0] bits;
 
-    assign load = sae & wl_sel[r];
+    assign load = sae & (row == 4'(r));
 
     sky130_fd_sc_hd__dlclkp_1 row_gate (
       .CLK(seq_clk),

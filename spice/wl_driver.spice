@@ -4,9 +4,11 @@
 XM1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM2 MID IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* sixteen access gates and the row wire, about 30 fF, fan-out of about 4
+* sixteen access gates and the row wire, about 30 fF
+* The wordline rises in about 1 ns at tt and 2.5 ns at ss_cold, and falls in
+* under 0.2 ns.
 XM3 WL MID VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 WL MID VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hvt, off in power-down
+XM4 WL MID VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt, off in power-down; weak, so the bitline falls slowly enough that its charge in the sense core stays under the 20 uA column limit
 
 Cw1 MID VSS 1f $ about 5 um
 .ends wl_driver

@@ -13,16 +13,22 @@ module gibor_seq_tb;
   logic pd;
   logic por_n;
   logic [15:0] sa_q;
-  logic ready, en, sae;
+  logic ready, en, sae, eq;
   logic [15:0] wl_sel;
   logic [255:0] word;
 
   logic [255:0] cells;
-  logic [15:0] selected;
+  logic [15:0] selected, sensed;
   int failures = 0;
   int loads [16];
   int seq_edges = 0;
-  realtime wl_change = 0;
+  int eq_pulses = 0;
+  realtime clk_rise = 0;
+  realtime clk_fall = 0;
+  realtime eq_rise = 0;
+  realtime eq_fall = 0;
+  realtime wl_rise = 0;
+  realtime sae_rise = 0;
   realtime en_rise = 0;
 
   gibor_seq #(.POWER_ON_CYCLES(POWER_ON_CYCLES)) dut (
@@ -33,6 +39,7 @@ module gibor_seq_tb;
     .ready(ready),
     .en(en),
     .sae(sae),
+    .eq(eq),
     .wl_sel(wl_sel),
     .word(word)
   );
@@ -45,15 +52,18 @@ module gibor_seq_tb;
   end
 
   // array and sense amplifiers
-  // the latches give the inverse of the row while SAE is low, so a load at
-  // any other time than the SAE window stores a wrong word
+  // the latches resolve the row selected as SAE rises and give the inverse of
+  // the present selection while SAE is low, so a load at any other time than
+  // the SAE window stores a wrong word
   always_comb begin
     selected = '0;
     for (int r = 0; r < 16; r++)
       if (wl_sel[r]) selected |= cells[16*r +: 16];
   end
 
-  assign #2 sa_q = sae ? selected : ~selected;
+  always @(posedge sae) sensed = selected;
+
+  assign #2 sa_q = sae ? sensed : ~selected;
 
   task automatic check(input bit good, input string what);
     if (!good) begin
@@ -86,49 +96,83 @@ module gibor_seq_tb;
   endfunction
 
   // invariants
-  always @(wl_sel) begin
-    check($onehot0(wl_sel), $sformatf("wl_sel %h is not one-hot", wl_sel));
-    wl_change = $realtime;
-  end
-
-  always @(wl_sel) begin
-    #1;
-    check(!sae, "SAE high across a wordline change");
-  end
-
-  function automatic bit after(input realtime from, input int cycles);
+  function automatic bit after(input realtime from, input real cycles);
     return $realtime - from > (cycles - 0.1) * PERIOD && $realtime - from < (cycles + 0.1) * PERIOD;
   endfunction
 
-  always @(posedge sae)
-    check($onehot(wl_sel) && after(wl_change, 1), "SAE rose without a settled wordline");
+  function automatic bit aborted();
+    return pd !== 1'b0 || por_n !== 1'b1;
+  endfunction
 
-  always @(posedge en) en_rise = $realtime;
+  always @(posedge clk) clk_rise = $realtime;
+  always @(negedge clk) clk_fall = $realtime;
+
+  always @(wl_sel)
+    check($onehot0(wl_sel), $sformatf("wl_sel %h is not one-hot", wl_sel));
+
+  always @(eq, wl_sel)
+    check(!(eq && wl_sel != '0), $sformatf("EQ high with wl_sel %h", wl_sel));
+
+  always @(posedge eq) begin
+    eq_pulses++;
+    eq_rise = $realtime;
+    check(clk && $realtime - clk_rise < 1ns, "EQ rose away from a rising clock edge");
+  end
+
+  always @(negedge eq) begin
+    eq_fall = $realtime;
+    if (!aborted()) check(after(eq_rise, 0.5), "EQ pulse not half a period");
+  end
+
+  always @(posedge sae) begin
+    sae_rise = $realtime;
+    check($onehot(wl_sel) && after(wl_rise, 0.5), "SAE rose without a settled wordline");
+  end
+
+  always @(posedge en) begin
+    en_rise = $realtime;
+    eq_pulses = 0;
+  end
 
   always @(posedge wl_sel[0])
-    check(after(en_rise, BIAS_CYCLES), "first wordline not BIAS_CYCLES after EN");
+    check(after(en_rise, BIAS_CYCLES + 0.5), "first wordline not BIAS_CYCLES and a half after EN");
 
   always @(posedge ready) begin
     check(word === cells, "READY rose with a wrong word");
     check(after(en_rise, READ_CYCLES), "READY not READ_CYCLES after EN");
+    check(eq_pulses == 16, $sformatf("EQ pulsed %0d times in a read", eq_pulses));
     #1 check(!en, "EN still high after READY rose");
+  end
+
+  always @(posedge pd)
+    #1 check(!eq && !sae && wl_sel == '0, "EQ, SAE or a wordline high after PD rose");
+
+  for (genvar r = 0; r < 16; r++) begin : wordline
+    always @(posedge wl_sel[r]) begin
+      wl_rise = $realtime;
+      check(!clk && $realtime - clk_fall < 1ns && $realtime - eq_fall < 1ns,
+            $sformatf("wordline %0d rose away from the falling edge that ends EQ", r));
+      check(!sae, $sformatf("wordline %0d rose with SAE high", r));
+    end
+
+    always @(negedge wl_sel[r])
+      if (!aborted()) check(after(sae_rise, 0.5), $sformatf("wordline %0d fell away from SAE", r));
   end
 
   always @(posedge dut.seq_clk) seq_edges++;
 
-  // row gates, judged by the controls held over the low clock phase
+  // row gates, judged by SAE held over the low clock phase and the wordline
+  // that was high as SAE rose
   logic held_sae;
-  logic [15:0] held_wl_sel;
+  logic [15:0] sensed_wl_sel;
 
-  always @(negedge clk) begin
-    held_sae = sae;
-    held_wl_sel = wl_sel;
-  end
+  always @(negedge clk) held_sae = sae;
+  always @(posedge sae) sensed_wl_sel = wl_sel;
 
   for (genvar r = 0; r < 16; r++) begin : watch
     always @(posedge dut.shadow[r].load_clk) begin
       loads[r]++;
-      check(held_sae && held_wl_sel == 16'd1 << r, $sformatf("row %0d loaded outside its SAE window", r));
+      check(held_sae && sensed_wl_sel == 16'd1 << r, $sformatf("row %0d loaded outside its SAE window", r));
     end
   end
 
@@ -247,7 +291,7 @@ module gibor_seq_tb;
     pd = 1'b1;
     clk_run = 1'b0;
     #1ns;
-    check(!en && !sae && wl_sel == '0, "PD did not stop the read without a clock");
+    check(!en && !sae && !eq && wl_sel == '0, "PD did not stop the read without a clock");
     check(!ready, "READY after an aborted read");
     check(word[0 +: 80] === cells[0 +: 80] && word[80 +: 176] === previous[80 +: 176],
           "aborted read left the wrong rows");
@@ -260,6 +304,32 @@ module gibor_seq_tb;
     check(seq_edges == 0 && !en && !ready && word === previous,
           "sequencer ran in power-down after an abort");
     full_read("read after an abort");
+
+    // PD aborts a read in the EQ pulse of row 9 with CLK stopped high
+    pd = 1'b1;
+    clocks(10);
+    previous = word;
+    cells = pattern(4);
+    clear_loads();
+    pd = 1'b0;
+    repeat (10) @(posedge eq);
+    #5ns;
+    pd = 1'b1;
+    clk_run = 1'b0;
+    #1ns;
+    check(clk && !en && !sae && !eq && wl_sel == '0, "PD did not stop the read with CLK high");
+    check(!ready, "READY after a read aborted with CLK high");
+    check(word[0 +: 144] === cells[0 +: 144] && word[144 +: 112] === previous[144 +: 112],
+          "read aborted with CLK high left the wrong rows");
+    previous = word;
+    #10us;
+    check(clk && !eq && word === previous && !ready, "EQ, WORD or READY changed with CLK stopped high");
+    clk_run = 1'b1;
+    seq_edges = 0;
+    clocks(100);
+    check(seq_edges == 0 && !en && !ready && word === previous,
+          "sequencer ran in power-down after an abort with CLK high");
+    full_read("read after an abort with CLK high");
 
     $display("failures = %0d", failures);
     $finish;

@@ -2,7 +2,7 @@
 
 GIBOR is a 256-bit one-time-programmable trim store for a CMOS image sensor, built as a hard macro on SKY130. At wake-up it reads a 16 by 16 array of metal-to-metal antifuses through clamped current-mode sense amplifiers into a shadow register, raises READY and powers down to leakage. The register keeps the trim word until the next wake-up or power-on reset.
 
-Each bitline is held near 0.2 V by an NMOS clamp. Its current is compared with that of a reference column, a 50 kOhm res_high_po resistor behind an access device and a clamp of the same sizes, through a PMOS mirror. The trip resistance is therefore set by the reference resistor and does not move with VCLAMP, VDD or the MOS corner. A cell in the kilohms, a partly broken-down dielectric, lands on the side that its resistance gives, by a wide margin on the sense node.
+Each bitline is held near 0.2 V by an NMOS clamp. Its current is compared with that of a reference column, a 50 kOhm res_high_po resistor behind an access device and a clamp of the same sizes, through a PMOS mirror. The trip resistance is therefore set by the reference resistor and does not move with VCLAMP, VDD or the MOS corner. Before each row the sense node is equalised to a low-impedance copy of the mirror gate, with the bitline held at its trip current by a balance load, and it then integrates the net current for half a clock. A cell in the kilohms, a partly broken-down dielectric, lands on the side that its resistance gives, whatever the row before it read.
 
 ```
               +-----+
@@ -12,7 +12,7 @@ Each bitline is held near 0.2 V by an NMOS clamp. Its current is compared with t
   CLK --------------------->| gibor_seq  |---------------------> READY, WORD[255:0]
                             +-+---+----+-+
                            EN |   |SAE | WL_SEL[15:0]
-                  +-----------+   |    v
+                  +-----------+   |EQ  v
                   v           |   |  +-----------+ WL[15:0] +----------+
               +------+        |   |  | wl_driver |--------->| af_array |
               | bias |        |   |  |    x16    |          |  16 x 16 |
@@ -35,7 +35,7 @@ Each bitline is held near 0.2 V by an NMOS clamp. Its current is compared with t
 | READY | output | high once WORD holds a complete read since the last reset |
 | WORD[255:0] | output | bit 16r+c is cell (r, c), 1 for a programmed (low-resistance) cell |
 
-A falling edge of PD, synchronised in two flops, raises EN, which starts the bias, the reference columns and the clamps. After 12 clocks each row takes two clocks. WL_SEL[r] rises at the first edge, SAE at the second, and at the third the sixteen latch outputs are loaded into WORD[16r+15:16r] while the next row is selected. READY rises after row 15, and EN falls with it, so the analog blocks are off whatever PD does. PD resets the read state asynchronously, so a rising PD stops a read at once even when CLK stops with it, and READY then stays low. WORD keeps its value in power-down, and each row of the shadow register is clocked through its own clock gate.
+A falling edge of PD, synchronised in two flops, raises EN, which starts the bias, the reference columns and the clamps. After 12 clocks each row takes two clocks. For the high phase of the row's first clock every wordline is off and EQ equalises each sense node to VEQ, a copy of the mirror gate VP. WL_SEL[r] rises at the falling edge that ends EQ, so the sense node integrates the difference between the cell current and the mirrored reference current from the balance point for the low phase. SAE rises at the second rising edge, the wordline falls at the next falling edge, and at the third rising edge the sixteen latch outputs are loaded into WORD[16r+15:16r] while the next row's EQ starts. The clock's duty cycle sets the split between equalising and integrating, and the benches run at 50 %. READY rises after row 15, and EN falls with it, so the analog blocks are off whatever PD does. PD resets the read state asynchronously, so a rising PD stops a read at once even when CLK stops with it, and READY then stays low. WORD keeps its value in power-down, and each row of the shadow register is clocked through its own clock gate.
 
 After POR_N rises, the first read waits 65536 clocks (3.28 ms), which covers a linear supply ramp to 1.62 V of up to 12 ms with PD tied low. A slower supply must keep PD high until VDD is within range. A PD falling edge after POR_N has risen, where PD was high at some time after POR_N rose, ends the wait at once, so a wake-up takes 3 us from any such release. Only a PD held low since power-on waits the full count. The transistor benches set the count to 4 and say so, and the logic testbench (`rtl/tb/gibor_seq_tb.sv`) runs the shipped value.
 
