@@ -43,6 +43,9 @@ save v(q0) v(vdd) v(xdut.vp)
 let low = -0.06
 let high = 0.06
 let count = 0
+let level_above = 0
+let level_below = 0
+let level_supply = 0
 while count lt 14
   let middle = (low + high)/2
   alter vstep dc = $&middle
@@ -57,7 +60,29 @@ while count lt 14
   destroy all
   let count = count + 1
 end
-let offset_mv = 1000*(low + high)/2
-print offset_mv
+
+* Q must be cleanly low 5 mV above the result and high 5 mV below it, and
+* the search must end inside its range, or the figure is left out and the run fails.
+let offset = (low + high)/2
+let above = offset + 0.005
+alter vstep dc = $&above
+tran 0.02n 12n 0 0.02n
+meas tran q_above find v(q0) at=11.5n
+meas tran supply find v(vdd) at=11.5n
+let level_above = q_above
+let level_supply = supply
+destroy all
+let below = offset - 0.005
+alter vstep dc = $&below
+tran 0.02n 12n 0 0.02n
+meas tran q_below find v(q0) at=11.5n
+let level_below = q_below
+destroy all
+let offset_mv = 1000*offset
+if (level_above lt 0.1*level_supply) and (level_below gt 0.9*level_supply) and (abs(offset_mv) lt 55)
+  print offset_mv
+else
+  echo "no offset: the latch gave $&level_above V and $&level_below V 5 mV either side of $&offset_mv mV"
+end
 .endc
 .end

@@ -75,3 +75,6 @@ Equalise switch leakage in power-down
 
 Layout rule slips in the first drawn slice
    KLayout and Magic found contact straps on tall devices within 0.15 um of the gate bar, tap vias 0.15 um from source vias on the same track, two via1s merged into one at a dummy resistor's strap, and an n-tap outside the nwell at the cell edge. The gate bar was moved to 0.45 um above the diffusion, tap vias skip places near other vias, the dummy strap uses a single via2, and the tap diffusion sits 0.3 um inside the cell edge.
+
+Unequal sense-node wiring
+   The common-centroid mirror row spreads each unit's fingers along the whole row, so the first drawing gave the four SN nets 21 fF to 31 fF of wire. With the smaller input pair that is a spread of about 10 % in the integration rate between slices. The mirror row was re-centred between the outer slices, two SN tracks were moved to a free track of the clamp row, and the short ones were extended, so the four now carry 24.9 fF to 25.0 fF. An SN column placed 0.7 um from a VP pin column added 0.46 fF to VP, and SN tracks beside a neighbouring bitline added 0.15 fF to it, so both were moved apart.

@@ -27,7 +27,7 @@ crossings: build
 
 crossings-runs: $(CROSSINGS_RUNS:%=$(CROSSINGS_DIR)/%.log)
 
-# each run keeps its exit status beside its log, so one failure never stops the others
+# the exit status goes beside the log, so that one failed run does not stop the others
 $(CROSSINGS_DIR)/%.log:
 	OMP_NUM_THREADS=1 $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(word 1,$(subst ., ,$*)) \
 	  --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 --out $(CROSSINGS_DIR)/$* \

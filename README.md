@@ -75,10 +75,10 @@ Two commands set up and check the macro on a fresh machine that has the PDK and 
 
 | command | what it does |
 |---|---|
-| `make` | builds the antifuse model and the co-simulated sequencer, then simulates the whole macro's wake-up at the typical corner and prints its figures |
-| `make test` | runs the measurement scripts' tests, then `signoff run signoff/gibor.toml` over every corner, mismatch sample and planted fault |
+| `make` | builds the antifuse model, the co-simulated sequencer and the sense core's GDS, then simulates the whole macro's wake-up at the typical corner and prints its figures |
+| `make test` | runs the measurement scripts' tests, then `signoff run signoff/sense_core.toml` (DRC, LVS and the marginal read of the extracted core) and `signoff run signoff/gibor.toml` over every corner, mismatch sample and planted fault |
 
-The project needs ngspice 45 with its d_cosim code model, OpenVAF, Verilator, Icarus Verilog, Python 3 with pytest, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff` judges every row of the specification and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. While rows stay open the verdict is `SIGNOFF OPEN`, and the open rows with their reasons are listed in `signoff/pending`.
+The project needs ngspice 45 with its d_cosim code model, OpenVAF, Verilator, Icarus Verilog, Python 3 with pytest and the klayout module, Magic and Netgen (which `signoff` runs for DRC and LVS), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff` judges every row of the specification and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. While rows stay open the verdict is `SIGNOFF OPEN`, and the open rows with their reasons are listed in `signoff/pending`.
 
 ## Files
 
@@ -89,6 +89,9 @@ The project needs ngspice 45 with its d_cosim code model, OpenVAF, Verilator, Ic
 | `rtl/gibor_seq.sv` | sequencer and 256-bit shadow register |
 | `rtl/gibor_cosim.sv` | wrapper for ngspice's d_cosim, with a 9-bit error count against the expected pattern |
 | `benches/` | ngspice testbenches, one for each figure of the specification |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `layout/` | `sense_core.py`, the klayout.db script that draws the sense core, and `render.py`, which draws `doc/sense_core.png` from the built GDS |
+| `signoff/` | sign-off configurations of the macro (`gibor.toml`) and of the drawn sense core (`sense_core.toml`), the locked limits and the pending list |
+| `crossings/` | configuration of six corner crossings that `make crossings` runs outside CI |
+| `mk/` | make fragments for the co-simulated sequencer, the logic testbench, the layout and the crossings |
 | `tests/` | pytest tests, test patterns (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures, crossing results and the drawn core's picture |
