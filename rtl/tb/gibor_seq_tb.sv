@@ -18,6 +18,7 @@ module gibor_seq_tb;
   logic [255:0] word;
 
   logic [255:0] cells;
+  logic [255:0] previous;
   logic [15:0] selected, sensed;
   int failures = 0;
   int loads [16];
@@ -198,9 +199,30 @@ module gibor_seq_tb;
     $display("%s: READY %0.0f ns after PD fell", name, wake);
   endtask
 
+  // a new read of pattern seed, which the caller then aborts
+  task automatic start_read(input int seed);
+    pd = 1'b1;
+    clocks(10);
+    previous = word;
+    cells = pattern(seed);
+    clear_loads();
+    pd = 1'b0;
+  endtask
+
+  // after an abort with CLK stopped, nothing moves until PD falls again
+  task automatic hold_after_abort(input string name);
+    previous = word;
+    #10us;
+    check(!eq && word === previous && !ready, {"EQ, WORD or READY changed ", name});
+    clk_run = 1'b1;
+    seq_edges = 0;
+    clocks(100);
+    check(seq_edges == 0 && !en && !ready && word === previous,
+          {"sequencer ran in power-down ", name});
+  endtask
+
   realtime wake, por_rise;
   int edges;
-  logic [255:0] previous;
 
   // drive the resets as events so that the asynchronous clears fire at time 0
   initial begin
@@ -280,12 +302,7 @@ module gibor_seq_tb;
     full_read("wake-up after power-down");
 
     // PD aborts a read in row 5 with SAE high and CLK stopped
-    pd = 1'b1;
-    clocks(10);
-    previous = word;
-    cells = pattern(3);
-    clear_loads();
-    pd = 1'b0;
+    start_read(3);
     wait (sae && wl_sel[5]);
     @(negedge clk) #5ns;
     pd = 1'b1;
@@ -295,23 +312,11 @@ module gibor_seq_tb;
     check(!ready, "READY after an aborted read");
     check(word[0 +: 80] === cells[0 +: 80] && word[80 +: 176] === previous[80 +: 176],
           "aborted read left the wrong rows");
-    previous = word;
-    #10us;
-    check(word === previous && !ready, "WORD or READY changed after an abort");
-    clk_run = 1'b1;
-    seq_edges = 0;
-    clocks(100);
-    check(seq_edges == 0 && !en && !ready && word === previous,
-          "sequencer ran in power-down after an abort");
+    hold_after_abort("after an abort");
     full_read("read after an abort");
 
     // PD aborts a read in the EQ pulse of row 9 with CLK stopped high
-    pd = 1'b1;
-    clocks(10);
-    previous = word;
-    cells = pattern(4);
-    clear_loads();
-    pd = 1'b0;
+    start_read(4);
     repeat (10) @(posedge eq);
     #5ns;
     pd = 1'b1;
@@ -321,14 +326,8 @@ module gibor_seq_tb;
     check(!ready, "READY after a read aborted with CLK high");
     check(word[0 +: 144] === cells[0 +: 144] && word[144 +: 112] === previous[144 +: 112],
           "read aborted with CLK high left the wrong rows");
-    previous = word;
-    #10us;
-    check(clk && !eq && word === previous && !ready, "EQ, WORD or READY changed with CLK stopped high");
-    clk_run = 1'b1;
-    seq_edges = 0;
-    clocks(100);
-    check(seq_edges == 0 && !en && !ready && word === previous,
-          "sequencer ran in power-down after an abort with CLK high");
+    check(clk, "CLK not held high after the abort");
+    hold_after_abort("after an abort with CLK high");
     full_read("read after an abort with CLK high");
 
     $display("failures = %0d", failures);

@@ -43,31 +43,40 @@ In power-down EN is low. The bias pulls its gates to the rails, VCLAMP, every bi
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads) at the corners that each row names. The sense core is not drawn yet, so no figure is from an extracted layout. The table is the specification's, and each figure names the bench that made it.
+The sense core is drawn (`layout/sense_core.py`) and every bench that contains it simulates its extraction, with the wire capacitance that Magic finds. The bias, POR, wordline drivers and array are simulated from their schematics, with junction areas and estimated wire loads. The view column says which of the two a figure rests on: "extracted core" where the bench contains the drawn sense core, "schematic" where it contains none.
 
-Every figure below is from the schematic, from one `signoff run signoff/gibor.toml` of the committed design on a clean clone (22.7 minutes on eight cores). Each row gives the worst value over the corners or samples that the row names, and the bench that printed it.
+Every figure below is from one clean-clone run of `.ci/run` (`signoff run signoff/sense_core.toml`, then `signoff run signoff/gibor.toml`) on commit 0645050, which took 21.7 minutes on eight cores while `make crossings` ran beside it. Each row gives the worst value over the corners or mismatch samples that the row names.
 
-| row | bench | limit | worst | where | status |
-|---|---|---|---|---|---|
-| read_typical | wakeup | 0 bits | 0 bits | tt | met |
-| read_corners | wakeup | 0 bits | 0 bits | all five corners | met |
-| read_permuted (project row) | wakeup_permuted | 0 bits | 0 bits | tt | met |
-| wake_time | wakeup | at most 3 us | 2.40 us | ss_cold | met |
-| wake_time_stretch | wakeup | at most 1.5 us | 2.40 us | ss_cold | missed, stretch |
-| wake_current | wakeup | at most 400 uA | 82.5 uA | tt | met |
-| offset_sigma | offset | at most 5 mV | 4.41 mV | tt, 30 samples | met |
-| offset_sigma_stretch | offset | at most 3 mV | 4.41 mV | tt, 30 samples | missed, stretch |
-| marginal_read | marginal | 0 bits | 0 bits | five corners, 20 samples each | met |
-| por_trip | por_slow | 1.2 V to 1.55 V | 1.365 V to 1.378 V | fs_cold, ff_hot | met |
-| por_pulse | por_fast | at least 1 us | 2.01 us | ff_hot | met |
-| por_dip_pulse (goal) | por_fast | at least 1 us | 1.64 us | fs_cold | met |
-| bias_start | bias_start | at most 1 us, goal 0.4 us | 0.310 us | tt | met (from `signoff sim` at each corner after the bench gained its 1 ohm supply resistance; the clean-clone run gave 0.306 us at ss_cold without it) |
-| pd_current | pd_current | at most 2 uA | 0.520 uA | ff_hot | met |
-| pd_por_current | pd_current | at most 1 uA | 0.485 uA | ff_hot | met |
-| seq_bench | seq_bench | 0 failures | 0 | logic simulation | met |
-| model_agreement, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations, seq_derate | | | | | not built yet, listed in `signoff/pending` |
+| row | bench | limit | worst | where | view | status |
+|---|---|---|---|---|---|---|
+| read_typical | wakeup | 0 bits | 0 bits | tt | extracted core | met |
+| read_corners | wakeup | 0 bits | 0 bits | all five corners | extracted core | met |
+| read_permuted (project row) | wakeup_permuted | 0 bits | 0 bits | tt | extracted core | met |
+| wake_time | wakeup | at most 3 us | 2.40 us | ss_cold (2.398 us at every corner) | extracted core | met |
+| wake_time_stretch | wakeup | at most 1.5 us | 2.40 us | ss_cold | extracted core | missed, stretch |
+| wake_current | wakeup | at most 400 uA | 264 uA | tt | extracted core | met |
+| offset_sigma | offset | at most 5 mV | 3.81 mV | tt, 30 samples | extracted core | met |
+| offset_sigma_stretch | offset | at most 3 mV | 3.81 mV | tt, 30 samples | extracted core | missed, stretch |
+| marginal_read | marginal | 0 bits | 0 bits | five corners, 20 samples each | extracted core | met |
+| sense_margin (project row) | marginal | at least 300 mV | 544 mV | sf_hot, sample 10 | extracted core | met |
+| column_current (project row) | marginal | at most 20 uA | 16.6 uA | ff_hot, sample 4 | extracted core | met |
+| core_read (sense_core.toml) | marginal | 0 bits | 0 bits | tt, ss_cold, ff_hot | extracted core | met |
+| por_trip | por_slow | 1.2 V to 1.55 V | 1.365 V to 1.378 V | fs_cold, ff_hot | schematic | met |
+| por_pulse | por_fast | at least 1 us | 2.01 us | ff_hot | schematic | met |
+| por_dip_pulse (goal) | por_fast | at least 1 us | 1.64 us | fs_cold | schematic | met |
+| bias_start | bias_start | at most 1 us, goal 0.4 us | 0.213 us | ss_cold | extracted core | met |
+| pd_current | pd_current | at most 2 uA | 0.530 uA | ff_hot | extracted core | met |
+| pd_por_current | pd_current | at most 1 uA | 0.485 uA | ff_hot | schematic | met |
+| seq_bench | seq_bench | 0 failures | 0 | logic simulation | logic | met |
+| model_agreement, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations, seq_derate | | | | | | not built yet, listed in `signoff/pending` |
 
-The wake-up current is that of the analog blocks and array on transistors. The sequencer runs in Verilator and draws nothing in these runs, and its own current from the routed netlist is not estimated yet. ngspice drops the temperature coefficient of res_xhigh_po, so the POR pulse and current at 85 C are as simulated, and in silicon the pulse is about 13 % shorter and the detector current about 15 % higher there. No figure is from an extracted layout, because the sense core is not drawn yet, and the rows that the specification sets on the extracted core (read_corners, wake_time, offset_sigma) are met on the schematic only.
+The drawn sense core passes DRC in the kit's KLayout deck and Magic's full rules, and its LVS matches 150 devices and 14 ports. It measures 108 um by 81.3 um (8778 um2), with 962 fF of extracted wiring. Its four slices stand at a 27 um pitch below a common-centroid row of the mirror master and its four slice units (two fingers each, dummies at both ends), with the clamps in one row and the reference clamp in the middle, and each latch is drawn as two mirrored halves.
+
+![drawn sense core](doc/sense_core.png)
+
+`doc/sense_core.png` is drawn from `build/gds/sense_core.gds` by `layout/render.py` (`make render`).
+
+The wake-up current is that of the analog blocks and array on transistors. The sequencer runs in Verilator and draws nothing in these runs, and its own current from the routed netlist is not estimated yet. ngspice drops the temperature coefficient of res_xhigh_po, so the POR pulse and current at 85 C are as simulated, and in silicon the pulse is about 13 % shorter and the detector current about 15 % higher there. The offset bench gives the spread of the latch's offset, and the drawn latch adds a systematic offset of about 5 mV at tt, which the sigma row leaves out. At ss_cold the latch's output rises 15 ns to 16 ns after SAE for 10 mV to 30 mV at its input (from the offset deck run for 60 ns at fixed steps), and about 21 ns at the ss crossing with low resistance. That is inside the 50 ns before the shadow register loads, but past the offset bench's 9.5 ns window, so that bench gives a figure at tt, where its row is judged, and not at ss_cold. Six corner crossings outside the specification's corners are in `doc/crossings.rst`.
 
 ## Use
 
