@@ -105,7 +105,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R17
      - ``.tran 0.2n 10u`` sets no maximum step, so each whole-macro run took about 17 minutes.
      - moderate
-     - Every transient gives its maximum step, and the whole-macro benches start the clock 0.5 us before PD falls. One wakeup run at tt took 689 s as landed and 209 s with a 2 ns step and the shorter lead-in, both with no bit error.
+     - Every transient gives its maximum step, and the whole-macro benches start the clock 0.5 us before PD falls. One wakeup run at tt took 689 s as landed and 209 s with a 2 ns step and the shorter lead-in, both with no bit error. The clean-clone CI run of commit cf9a439, with the drawn core's configuration, took 14.7 minutes.
      - CI wall time.
    * - R18
      - PD fell on a rising clock edge, so whether the first synchroniser flop took it depended on the corner's buffer delays.
@@ -140,5 +140,5 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R24
      - A 150 Ohm cell read after a blank cell drew 39.8 uA from the column at ff_hot, while SN discharged through a clamp that passes about nine times the reference current into a grounded bitline.
      - serious
-     - SN now starts from VEQ, the clamp is w=0.5, l=1, so its gate charge adds little when the bitline falls, the balance load's access device sits at the bitline end, and the wordline driver's weak pull-up lets the bitline fall over about half a nanosecond. The peak is 16.6 uA at ff_hot over 20 samples with the extracted core, in the clean-clone run of commit 0645050. EQ never feeds a selected column.
+     - SN now starts from VEQ, the clamp is w=0.5, l=1, so its gate charge adds little when the bitline falls, the balance load's access device sits at the bitline end, and the wordline driver's weak pull-up lets the bitline fall over about half a nanosecond. The peak is 16.6 uA at ff_hot over 20 samples with the extracted core, in the clean-clone run of commit cf9a439. EQ never feeds a selected column.
      - ``benches/marginal.sp`` prints i_column_peak_ua (project row column_current, at most 20 uA, every corner, 20 samples).

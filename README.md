@@ -29,13 +29,13 @@ Each bitline is held near 0.2 V by an NMOS clamp. Its current is compared with t
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V, -40 C to 85 C |
-| CLK | input | 20 MHz, running whenever a read may happen |
+| CLK | input | 20 MHz, 45 % to 55 % duty cycle, running whenever a read may happen |
 | PD | input | high holds the analog blocks off, a falling edge starts a read |
 | POR_N | output | low while VDD is below the power-on trip |
 | READY | output | high once WORD holds a complete read since the last reset |
 | WORD[255:0] | output | bit 16r+c is cell (r, c), 1 for a programmed (low-resistance) cell |
 
-A falling edge of PD, synchronised in two flops, raises EN, which starts the bias, the reference columns and the clamps. After 12 clocks each row takes two clocks. For the high phase of the row's first clock every wordline is off and EQ equalises each sense node to VEQ, a copy of the mirror gate VP. WL_SEL[r] rises at the falling edge that ends EQ, so the sense node integrates the difference between the cell current and the mirrored reference current from the balance point for the low phase. SAE rises at the second rising edge, the wordline falls at the next falling edge, and at the third rising edge the sixteen latch outputs are loaded into WORD[16r+15:16r] while the next row's EQ starts. The clock's duty cycle sets the split between equalising and integrating, and the benches run at 50 %. READY rises after row 15, and EN falls with it, so the analog blocks are off whatever PD does. PD resets the read state asynchronously, so a rising PD stops a read at once even when CLK stops with it, and READY then stays low. WORD keeps its value in power-down, and each row of the shadow register is clocked through its own clock gate.
+A falling edge of PD, synchronised in two flops, raises EN, which starts the bias, the reference columns and the clamps. After 12 clocks each row takes two clocks. For the high phase of the row's first clock every wordline is off and EQ equalises each sense node to VEQ, a copy of the mirror gate VP. WL_SEL[r] rises at the falling edge that ends EQ, so the sense node integrates the difference between the cell current and the mirrored reference current from the balance point for the low phase. SAE rises at the second rising edge, the wordline falls at the next falling edge, and at the third rising edge the sixteen latch outputs are loaded into WORD[16r+15:16r] while the next row's EQ starts. The clock's duty cycle sets the split between equalising and integrating, and must lie between 45 % and 55 %. The benches run at 50 %. A copy of the marginal deck with a high phase of 22.5 ns and of 27.5 ns, run once at ss_cold on the extracted core, kept 596 mV and 594 mV of sense margin, against 595 mV at 50 %. READY rises after row 15, and EN falls with it, so the analog blocks are off whatever PD does. PD resets the read state asynchronously, so a rising PD stops a read at once even when CLK stops with it, and READY then stays low. WORD keeps its value in power-down, and each row of the shadow register is clocked through its own clock gate.
 
 After POR_N rises, the first read waits 65536 clocks (3.28 ms), which covers a linear supply ramp to 1.62 V of up to 12 ms with PD tied low. A slower supply must keep PD high until VDD is within range. A PD falling edge after POR_N has risen, where PD was high at some time after POR_N rose, ends the wait at once, so a wake-up takes 3 us from any such release. Only a PD held low since power-on waits the full count. The transistor benches set the count to 4 and say so, and the logic testbench (`rtl/tb/gibor_seq_tb.sv`) runs the shipped value.
 
@@ -45,7 +45,7 @@ In power-down EN is low. The bias pulls its gates to the rails, VCLAMP, every bi
 
 The sense core is drawn (`layout/sense_core.py`) and every bench that contains it simulates its extraction, with the wire capacitance that Magic finds. The bias, POR, wordline drivers and array are simulated from their schematics, with junction areas and estimated wire loads. The view column says which of the two a figure rests on: "extracted core" where the bench contains the drawn sense core, "schematic" where it contains none.
 
-Every figure below is from one clean-clone run of `.ci/run` (`signoff run signoff/sense_core.toml`, then `signoff run signoff/gibor.toml`) on commit 0645050, which took 21.7 minutes on eight cores while `make crossings` ran beside it. Each row gives the worst value over the corners or mismatch samples that the row names.
+Every figure below is from one clean-clone run of `.ci/run` (`signoff run signoff/sense_core.toml`, then `signoff run signoff/gibor.toml`) on commit cf9a439, which took 14.7 minutes on eight cores. Each row gives the worst value over the corners or mismatch samples that the row names.
 
 | row | bench | limit | worst | where | view | status |
 |---|---|---|---|---|---|---|
