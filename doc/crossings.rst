@@ -42,7 +42,7 @@ The target fails when any run ends with a non-zero status (an ngspice error or a
 Results
 -------
 
-The figures come from ``make crossings`` run on 2026-12-23 at 04:10 UTC on the netlists, layout and benches of commit 0645050, with the sense core extracted and the other blocks on their schematics. Each is copied from ``build/crossings/all.log``. The figures line of the marginal bench is cut short by ``signoff sim``, so its three figures are read from its row lines. To update the page, rerun the target and copy the figures into the table. Bold marks a run that gave no figure.
+The figures come from ``make crossings`` run on 2026-12-23 from 04:41 to 04:52 UTC on commit 070a119, with the sense core extracted and the other blocks on their schematics. The target took 11 minutes and ended with ``crossings: failed runs: offset.ss_rclow_cold``. Each is copied from ``build/crossings/all.log``. The figures line of the marginal bench is cut short by ``signoff sim``, so its three figures are read from its row lines. To update the page, rerun the target and copy the figures into the table. Bold marks a run that gave no figure.
 
 ============================== =============== =========== ============= ============== ============= ============= ===========
 Figure                         Limit           ff_lowv_hot ss_highv_cold ss_rclow_cold  ff_rchigh_hot sf_highv_cold fs_lowv_hot
