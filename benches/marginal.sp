@@ -111,11 +111,15 @@ XBIAS EN VCLAMP VDD 0 bias
 CwCL VCLAMP 0 40f
 XDUT BL0 BL1 BL2 BL3 VCLAMP EN EQ SAE Q0 Q1 Q2 Q3 VDD 0 sense_core
 
-* logic inputs
+* logic inputs at the end of about 100 um of wire
 XL0 Q0 0 0 VDD VDD L0 sky130_fd_sc_hd__buf_2
 XL1 Q1 0 0 VDD VDD L1 sky130_fd_sc_hd__buf_2
 XL2 Q2 0 0 VDD VDD L2 sky130_fd_sc_hd__buf_2
 XL3 Q3 0 0 VDD VDD L3 sky130_fd_sc_hd__buf_2
+Cq0 Q0 0 10f
+Cq1 Q1 0 10f
+Cq2 Q2 0 10f
+Cq3 Q3 0 10f
 .tran 0.1n 1.21u 0 0.5n
 
 .control

@@ -29,10 +29,15 @@ VSAE SAE_S 0 pwl(0 0 2n 0 2.3n {vdd})
 RSSA SAE_S SAE_A 200
 XBSA SAE_A 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_2
 XDUT BL0 BL1 BL2 BL3 VCLAMP VDD 0 SAE Q0 Q1 Q2 Q3 VDD 0 sense_core
+* logic inputs at the end of about 100 um of wire
 XL0 Q0 0 0 VDD VDD L0 sky130_fd_sc_hd__buf_2
 XL1 Q1 0 0 VDD VDD L1 sky130_fd_sc_hd__buf_2
 XL2 Q2 0 0 VDD VDD L2 sky130_fd_sc_hd__buf_2
 XL3 Q3 0 0 VDD VDD L3 sky130_fd_sc_hd__buf_2
+Cq0 Q0 0 10f
+Cq1 Q1 0 10f
+Cq2 Q2 0 10f
+Cq3 Q3 0 10f
 
 * slice 0 sense node held at the mirror gate plus the step
 ESTEP xdut.sn0 0 xdut.vp STEP 1

@@ -140,5 +140,5 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R24
      - A 150 Ohm cell read after a blank cell drew 39.8 uA from the column at ff_hot, while SN discharged through a clamp that passes about nine times the reference current into a grounded bitline.
      - serious
-     - SN now starts from VEQ, the clamp is w=0.5, l=1, so its gate charge adds little when the bitline falls, the balance load's access device sits at the bitline end, and the wordline driver's weak pull-up lets the bitline fall over about half a nanosecond. The peak is 16.6 uA at ff_hot over 20 samples with the extracted core, in the clean-clone run of commit cf9a439. EQ never feeds a selected column.
+     - SN now starts from VEQ, the clamp is w=0.5, l=1, so its gate charge adds little when the bitline falls, the balance load's access device sits at the bitline end, and the wordline driver's weak pull-up stretches the wordline's rise to 2.0 ns to 2.9 ns, so the bitline falls over 1.2 ns to 2.2 ns. The peak is 16.6 uA at ff_hot over 20 samples with the extracted core, in the clean-clone run of commit cf9a439. EQ never feeds a selected column.
      - ``benches/marginal.sp`` prints i_column_peak_ua (project row column_current, at most 20 uA, every corner, 20 samples).

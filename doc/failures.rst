@@ -63,7 +63,7 @@ Bias settling goal missed at ss_cold
 Column current at a wordline edge
    The first integrating slice drew a 22.8 uA peak from the column at tt when a 150 Ohm cell followed a blank one, against the 20 uA limit. The clamp (w=1, l=2) carried about 11 fF of gate charge at its source, and the balance load's resistor hung on the bitline, so both emptied into the cell when its wordline rose. The clamp became w=0.5, l=1 with the same W/L, in every copy, and the balance load's access device moved to the bitline end, which gave 17.9 uA at ff_hot over 20 samples on the schematic. The marginal bench also loads each wordline with the other twelve gates of its row, as in the array.
 
-   The drawn core put the peak back at 22.0 uA at ff_hot over 20 samples. About half of it is the core's own bitline capacitance (about 3.4 fF of wire and the clamp's source) emptying into the cell within 0.2 ns of the wordline edge. A longer clamp, a resistor in series with the clamp and a resistor in series with the clamp's gate were each tried on the schematic and gave 22.7 uA to 27.1 uA, because each adds charge at the bitline or a step across the resistor. The wordline driver's pull-up is now a weak hvt pfet (w=0.42, l=0.5), so the wordline rises in about 1 ns and the bitline falls over about half a nanosecond. The peak is 17.1 uA at ff_hot over 20 samples with the drawn core, and the read margins did not move.
+   The drawn core put the peak back at 22.0 uA at ff_hot over 20 samples. About half of it is the core's own bitline capacitance (about 3.4 fF of wire and the clamp's source) emptying into the cell within 0.2 ns of the wordline edge. A longer clamp, a resistor in series with the clamp and a resistor in series with the clamp's gate were each tried on the schematic and gave 22.7 uA to 27.1 uA, because each adds charge at the bitline or a step across the resistor. The wordline driver's pull-up is now a weak hvt pfet (w=0.42, l=0.5), so the wordline rises from 10 % to 90 % in 2.0 ns to 2.9 ns and the bitline falls over 1.2 ns to 2.2 ns (marginal bench at tt, ss_cold and ff_hot). The plan's budget of 0.5 ns for the wordline edge is given up for the column limit, and the integration still has about 22 ns of its 25 ns. The peak is 17.1 uA at ff_hot over 20 samples with the drawn core, and the read margins did not move.
 
    A first floorplan of the drawn core, with the clamps grouped in the middle, hung 7 fF to 13 fF of wire on each bitline and gave 23.9 uA at tt and 30.4 uA at ff_hot. Each clamp now sits over its own slice, with the bitline devices in that slice's top row.
 

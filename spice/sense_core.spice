@@ -6,7 +6,7 @@ XMC SN VCLAMP BL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58
 
 * equalise to the copy of VP, with the bitline held at its read level
 XMEN SN EQ VEQ VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, since at ss_cold SN sits near 0.7 V where a regular pair hardly conducts
-XMEP SN EQB VEQ VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt at its minimum length
+XMEP SN EQB VEQ VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt at its minimum length, twice the nfet's width for the weaker hole mobility
 XML BL EQ RL1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the array access device, at the bitline end so the resistor's capacitance leaves the bitline when EQ falls
 XRL1 RL1 RL2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ balance load, five segments as the reference resistor
 XRL2 RL2 RL3 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
@@ -21,9 +21,9 @@ XMBD BL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * strongarm latch with the clock switches above the input pair, whose sources stay at VSS
 XM1 E1 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, VP is near 0.66 V at ss_cold; 6 um2, its gate is most of SN's charge
 XM2 E2 VP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XM1
-XMS1 D1 SAE E1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode while integrating, long to match
+XMS1 D1 SAE E1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode while integrating, long to match and wide for offset
 XMS2 D2 SAE E2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMS1
-XM3 X1 X2 D1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2, kit mismatch is steep at short l
+XM3 X1 X2 D1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2 for offset, kit mismatch is steep at short l
 XM4 X2 X1 D2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XM3
 XM5 X1 X2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as large, it regenerates last
 XM6 X2 X1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XM5
