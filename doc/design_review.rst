@@ -105,7 +105,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R17
      - ``.tran 0.2n 10u`` sets no maximum step, so each whole-macro run took about 17 minutes.
      - moderate
-     - Every transient gives its maximum step, and the whole-macro benches start the clock 0.5 us before PD falls. One wakeup run at tt took 689 s as landed and 209 s with a 2 ns step and the shorter lead-in, both with no bit error. The clean-clone CI run of commit cf9a439, with the drawn core's configuration, took 14.7 minutes.
+     - Every transient gives its maximum step, and the whole-macro benches start the clock 0.5 us before PD falls. ``signoff sim signoff/gibor.toml wakeup --corner tt`` took 689 s on commit 737eb0a, and 209 s with a 2 ns step, the shorter lead-in and this design's sense core on its schematic, both with no bit error. With the drawn core (commit 4e5f95f) it took 261 s. The clean-clone CI run of commit 4a5006f, with the drawn core's configuration, took 13.9 minutes.
      - CI wall time.
    * - R18
      - PD fell on a rising clock edge, so whether the first synchroniser flop took it depended on the corner's buffer delays.
@@ -140,5 +140,5 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R24
      - A 150 Ohm cell read after a blank cell drew 39.8 uA from the column at ff_hot, while SN discharged through a clamp that passes about nine times the reference current into a grounded bitline.
      - serious
-     - SN now starts from VEQ, the clamp is w=0.5, l=1, so its gate charge adds little when the bitline falls, the balance load's access device sits at the bitline end, and the wordline driver's weak pull-up stretches the wordline's rise to 2.0 ns to 2.9 ns, so the bitline falls over 1.2 ns to 2.2 ns. The peak is 16.6 uA at ff_hot over 20 samples with the extracted core, in the clean-clone run of commit cf9a439. EQ never feeds a selected column.
+     - SN now starts from VEQ, the clamp is w=0.5, l=1, so its gate charge adds little when the bitline falls, the balance load's access device sits at the bitline end, and the wordline driver's weak pull-up stretches the wordline's rise to 2.0 ns to 2.9 ns, so the bitline falls over 1.2 ns to 2.2 ns. The peak is 16.6 uA at ff_hot over 20 samples with the extracted core, in the clean-clone run of commit 4a5006f. EQ never feeds a selected column.
      - ``benches/marginal.sp`` prints i_column_peak_ua (project row column_current, at most 20 uA, every corner, 20 samples).

@@ -35,7 +35,7 @@ Each bitline is held near 0.2 V by an NMOS clamp. Its current is compared with t
 | READY | output | high once WORD holds a complete read since the last reset |
 | WORD[255:0] | output | bit 16r+c is cell (r, c), 1 for a programmed (low-resistance) cell |
 
-A falling edge of PD, synchronised in two flops, raises EN, which starts the bias, the reference columns and the clamps. After 12 clocks each row takes two clocks. For the high phase of the row's first clock every wordline is off and EQ equalises each sense node to VEQ, a copy of the mirror gate VP. WL_SEL[r] rises at the falling edge that ends EQ, so the sense node integrates the difference between the cell current and the mirrored reference current from the balance point for the low phase. SAE rises at the second rising edge, the wordline falls at the next falling edge, and at the third rising edge the sixteen latch outputs are loaded into WORD[16r+15:16r] while the next row's EQ starts. The clock's duty cycle sets the split between equalising and integrating, and must lie between 45 % and 55 %. The benches run at 50 %. A copy of the marginal deck with a high phase of 22.5 ns and of 27.5 ns, run once at ss_cold on the extracted core, kept 596 mV and 594 mV of sense margin, against 595 mV at 50 %. READY rises after row 15, and EN falls with it, so the analog blocks are off whatever PD does. PD resets the read state asynchronously, so a rising PD stops a read at once even when CLK stops with it, and READY then stays low. WORD keeps its value in power-down, and each row of the shadow register is clocked through its own clock gate.
+A falling edge of PD, synchronised in two flops, raises EN, which starts the bias, the reference columns and the clamps. After 12 clocks each row takes two clocks. For the high phase of the row's first clock every wordline is off and EQ equalises each sense node to VEQ, a copy of the mirror gate VP. WL_SEL[r] rises at the falling edge that ends EQ, so the sense node integrates the difference between the cell current and the mirrored reference current from the balance point for the low phase. SAE rises at the second rising edge, the wordline falls at the next falling edge, and at the third rising edge the sixteen latch outputs are loaded into WORD[16r+15:16r] while the next row's EQ starts. The clock's duty cycle sets the split between equalising and integrating, and must lie between 45 % and 55 %. The benches run at 50 %. A copy of the marginal deck of commit 52f60c4 with a high phase of 22.5 ns and of 27.5 ns, run once at ss_cold on the extracted core, kept 596 mV and 594 mV of sense margin, against 595 mV at 50 %. READY rises after row 15, and EN falls with it, so the analog blocks are off whatever PD does. PD resets the read state asynchronously, so a rising PD stops a read at once even when CLK stops with it, and READY then stays low. WORD keeps its value in power-down, and each row of the shadow register is clocked through its own clock gate.
 
 After POR_N rises, the first read waits 65536 clocks (3.28 ms), which covers a linear supply ramp to 1.62 V of up to 12 ms with PD tied low. A slower supply must keep PD high until VDD is within range. A PD falling edge after POR_N has risen, where PD was high at some time after POR_N rose, ends the wait at once, so a wake-up takes 3 us from any such release. Only a PD held low since power-on waits the full count. The transistor benches set the count to 4 and say so, and the logic testbench (`rtl/tb/gibor_seq_tb.sv`) runs the shipped value.
 
@@ -45,7 +45,7 @@ In power-down EN is low. The bias pulls its gates to the rails, VCLAMP, every bi
 
 The sense core is drawn (`layout/sense_core.py`) and every bench that contains it simulates its extraction, with the wire capacitance that Magic finds. The bias, POR, wordline drivers and array are simulated from their schematics, with junction areas and estimated wire loads. The view column says which of the two a figure rests on: "extracted core" where the bench contains the drawn sense core, "schematic" where it contains none.
 
-Every figure below is from one clean-clone run of `.ci/run` (`signoff run signoff/sense_core.toml`, then `signoff run signoff/gibor.toml`) on commit cf9a439, which took 14.7 minutes on eight cores. Each row gives the worst value over the corners or mismatch samples that the row names.
+Every figure below is from one clean-clone run of `.ci/run` (`signoff run signoff/sense_core.toml`, then `signoff run signoff/gibor.toml`) on commit 4a5006f, which took 13.9 minutes on eight cores. The area and the DRC and LVS results of the drawn core below come from the same run. Each row gives the worst value over the corners or mismatch samples that the row names.
 
 | row | bench | limit | worst | where | view | status |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The drawn sense core passes DRC in the kit's KLayout deck and Magic's full rules
 
 `doc/sense_core.png` is drawn from `build/gds/sense_core.gds` by `layout/render.py` (`make render`).
 
-The wake-up current is that of the analog blocks and array on transistors. The sequencer runs in Verilator and draws nothing in these runs, and its own current from the routed netlist is not estimated yet. ngspice drops the temperature coefficient of res_xhigh_po, so the POR pulse and current at 85 C are as simulated, and in silicon the pulse is about 13 % shorter and the detector current about 15 % higher there. The offset bench gives the spread of the latch's offset, and the drawn latch adds a systematic offset of about 5 mV at tt, which the sigma row leaves out. At ss_cold the latch's output rises 15 ns to 16 ns after SAE for 10 mV to 30 mV at its input (from the offset deck run for 60 ns at fixed steps), and about 21 ns at the ss crossing with low resistance. That is inside the 50 ns before the shadow register loads, but past the offset bench's 9.5 ns window, so that bench gives a figure at tt, where its row is judged, and not at ss_cold. Six corner crossings outside the specification's corners are in `doc/crossings.rst`.
+The wake-up current is that of the analog blocks and array on transistors. The sequencer runs in Verilator and draws nothing in these runs, and its own current from the routed netlist is not estimated yet. ngspice drops the temperature coefficient of res_xhigh_po, so the POR pulse and current at 85 C are as simulated, and in silicon the pulse is about 13 % shorter and the detector current about 15 % higher there. The offset bench gives the spread of the latch's offset, and the drawn latch adds a systematic offset of about 5 mV at tt, which the sigma row leaves out. At ss_cold the latch's output rises 15 ns to 16 ns after SAE for 10 mV to 30 mV at its input (from the offset deck of commit 52f60c4 run for 60 ns at fixed steps), and about 21 ns at the ss crossing with low resistance (on the schematic, during `make crossings`). That is inside the 50 ns before the shadow register loads, but past the offset bench's 9.5 ns window, so that bench gives a figure at tt, where its row is judged, and not at ss_cold. Six corner crossings outside the specification's corners are in `doc/crossings.rst`.
 
 ## Use
 
