@@ -76,7 +76,7 @@ The drawn sense core passes DRC in the kit's KLayout deck and Magic's full rules
 
 `doc/sense_core.png` is drawn from `build/gds/sense_core.gds` by `layout/render.py` (`make render`).
 
-The wake-up current is that of the analog blocks and array on transistors. The sequencer runs in Verilator and draws nothing in these runs, and its own current from the routed netlist is not estimated yet. ngspice drops the temperature coefficient of res_xhigh_po, so the POR pulse and current at 85 C are as simulated, and in silicon the pulse is about 13 % shorter and the detector current about 15 % higher there. The offset bench gives the spread of the latch's offset, and the drawn latch adds a systematic offset of about 5 mV at tt, which the sigma row leaves out. At ss_cold the latch's output rises 15 ns to 16 ns after SAE for 10 mV to 30 mV at its input (from the offset deck of commit 52f60c4 run for 60 ns at fixed steps), and about 21 ns at the ss crossing with low resistance (on the schematic, during `make crossings`). That is inside the 50 ns before the shadow register loads, but past the offset bench's 9.5 ns window, so that bench gives a figure at tt, where its row is judged, and not at ss_cold. Six corner crossings outside the specification's corners are in `doc/crossings.rst`.
+The wake-up current is that of the analog blocks and array on transistors. The sequencer runs in Verilator and draws nothing in these runs, and its own current from the routed netlist is not estimated yet. ngspice drops the temperature coefficient of res_xhigh_po, so the POR pulse and current at 85 C are as simulated, and in silicon the pulse is about 13 % shorter and the detector current about 15 % higher there. The offset bench gives the spread of the latch's offset. The drawn latch also has a systematic offset, 4.4 mV to 9.4 mV for an unmismatched slice at the crossings of `doc/crossings.rst`, which the sigma row leaves out. At ss_cold the latch's output rises 15 ns to 16 ns after SAE for 10 mV to 30 mV at its input (from the offset deck of commit 52f60c4 run for 60 ns at fixed steps), and about 21 ns at the ss crossing with low resistance (on the schematic, during `make crossings`). That is inside the 50 ns before the shadow register loads, but past the offset bench's 9.5 ns window, so that bench gives a figure at tt, where its row is judged, and not at ss_cold. Six corner crossings outside the specification's corners are in `doc/crossings.rst`.
 
 ## Use
 
