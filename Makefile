@@ -21,6 +21,8 @@ include mk/cosim.mk
 include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 # whole macro at the typical corner
 read: build

@@ -45,6 +45,23 @@ VSTEP 0 STEP dc 0
 
 .control
 save v(q0) v(vdd) v(xdut.vp)
+* The search window is four times the latch's decision time for a 20 mV
+* step, and at least 12 ns, so that a slow but correct decision near the
+* offset is not taken for a low output. At ss, 1.62 V and -40 C the latch
+* takes about 20 ns.
+let window = 12e-9
+let sample_at = 11.5e-9
+alter vstep dc = -0.02
+tran 0.05n 40n 0 0.05n
+meas tran probe_supply find v(vdd) at=1.9n
+let probe_half = probe_supply/2
+meas tran t_decide when v(q0)=$&probe_half rise=1 from=2n
+if 4*(t_decide - 2e-9) gt 10e-9
+  let window = 2e-9 + 4*(t_decide - 2e-9)
+  let sample_at = window - 0.5e-9
+end
+destroy all
+
 let low = -0.06
 let high = 0.06
 let count = 0
@@ -54,9 +71,9 @@ let level_supply = 0
 while count lt 14
   let middle = (low + high)/2
   alter vstep dc = $&middle
-  tran 0.02n 12n 0 0.02n
-  meas tran q find v(q0) at=11.5n
-  meas tran supply find v(vdd) at=11.5n
+  tran 0.02n $&window 0 0.02n
+  meas tran q find v(q0) at=$&sample_at
+  meas tran supply find v(vdd) at=$&sample_at
   if q gt supply/2
     let low = middle
   else
@@ -71,16 +88,16 @@ end
 let offset = (low + high)/2
 let above = offset + 0.005
 alter vstep dc = $&above
-tran 0.02n 12n 0 0.02n
-meas tran q_above find v(q0) at=11.5n
-meas tran supply find v(vdd) at=11.5n
+tran 0.02n $&window 0 0.02n
+meas tran q_above find v(q0) at=$&sample_at
+meas tran supply find v(vdd) at=$&sample_at
 let level_above = q_above
 let level_supply = supply
 destroy all
 let below = offset - 0.005
 alter vstep dc = $&below
-tran 0.02n 12n 0 0.02n
-meas tran q_below find v(q0) at=11.5n
+tran 0.02n $&window 0 0.02n
+meas tran q_below find v(q0) at=$&sample_at
 let level_below = q_below
 destroy all
 let offset_mv = 1000*offset

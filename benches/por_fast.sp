@@ -22,12 +22,20 @@ VWINDOW WINDOW 0 pwl(0 -10 0.3u -10 0.31u 0 18.9u 0 19u 10 25u 10 25.1u -10 26u 
 BHALF ABOVE 0 v=v(POR_N)-0.5*v(VDD)+v(WINDOW)
 
 .option method=gear
-.tran 10n 50u 0 10n
 
-.meas tran t_good when v(GOOD)=0 rise=1 from=0 to=10u
-.meas tran t_release when v(ABOVE)=0 rise=1 from=0.2u to=19.5u
-.meas tran t_good_dip when v(GOOD)=0 rise=1 from=25u to=40u
-.meas tran t_release_dip when v(ABOVE)=0 rise=1 from=25.5u to=49.5u
-.meas tran pulse_us param='(t_release-t_good)*1e6'
-.meas tran dip_pulse_us param='(t_release_dip-t_good_dip)*1e6'
+.control
+save v(vdd) v(por_n) v(good) v(above)
+tran 10n 50u 0 10n
+meas tran t_good when v(GOOD)=0 rise=1 from=0 to=10u
+meas tran t_release when v(ABOVE)=0 rise=1 from=0.2u to=19.5u
+meas tran t_good_dip when v(GOOD)=0 rise=1 from=25u to=40u
+meas tran t_release_dip when v(ABOVE)=0 rise=1 from=25.5u to=49.5u
+let pulse_us = (t_release-t_good)*1e6
+print pulse_us
+let dip_pulse_us = (t_release_dip-t_good_dip)*1e6
+print dip_pulse_us
+
+* waveforms for the datasheet
+wrdata por_fast_wave.txt v(vdd) v(por_n)
+.endc
 .end

@@ -16,10 +16,18 @@ CL LOAD 0 5f
 BHALF ABOVE 0 v=v(POR_N)-0.5*v(VDD)
 
 .option method=gear
-.tran 100n 1.2m 0 100n
 
 * the first release once VDD is past 0.49 V, so an early glitch counts as the trip
-.meas tran trip_v find v(VDD) when v(ABOVE)=0 rise=1 from=0.3m to=1.2m
-.meas tran i_por avg i(VM) from=1.15m to=1.2m
-.meas tran i_por_ua param='i_por*1e6'
+
+.control
+save v(vdd) v(por_n) v(above) i(vm)
+tran 100n 1.2m 0 100n
+meas tran trip_v find v(VDD) when v(ABOVE)=0 rise=1 from=0.3m to=1.2m
+meas tran i_por avg i(VM) from=1.15m to=1.2m
+let i_por_ua = i_por*1e6
+print i_por_ua
+
+* waveforms for the datasheet
+wrdata por_slow_wave.txt v(vdd) v(por_n)
+.endc
 .end

@@ -26,8 +26,11 @@ XREADY READY 0 0 VDD VDD READY_IN sky130_fd_sc_hd__buf_2
 .tran 0.2n 9u 0 2n
 
 .control
-save v(vdd) v(pd) v(ready) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) v(err8) i(vs)
+save v(vdd) v(pd) v(ready) v(en) v(sae) v(sel0) v(sel15) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) v(err8) i(vs)
 run
+
+* waveforms for the datasheet
+wrdata wakeup_wave.txt v(vdd) v(pd) v(en) v(sel0) v(sel15) v(sae) v(ready) i(vs)
 meas tran supply find v(vdd) at=5.9u
 let half = supply/2
 meas tran t_pd when v(pd)=$&half fall=1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. Each finding below gives the failing case, its severity, the change made and the test or run that covers it. A second reading of the plan added the cases D1 and D2. R14 to R18 come from a review of the first landing, which ran the whole configuration and four extra read cases, and R19 to R24 from a second reading of the changed plan. Where a covering part is not built yet, the row names it, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had no part in it. Each finding below gives the failing case, its severity, the change made and the test or run that covers it. A second reading of the plan added the cases D1 and D2. R14 to R18 come from a review of the first landing, which ran the whole configuration and four extra read cases, and R19 to R24 from a second reading of the changed plan. Every covering test named below is built and runs in CI unless its row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by readers who had no part in it. Each 
      - The sequencer's outputs (READY, EN, SAE, WL_SEL, WORD) are 275 bits, and the d_cosim shim takes ports of at most 32 bits.
      - serious
      - ``rtl/gibor_cosim.sv`` compares WORD with the pattern inside the logic and exports the control bits and a 9-bit error count, 19 bits in and 28 bits out.
-     - ``benches/wakeup.sp`` (read_typical, read_corners); the logic testbench checks WORD itself (seq_bench, pending).
+     - ``benches/wakeup.sp`` (read_typical, read_corners); the logic testbench checks WORD itself (seq_bench).
    * - R2
      - A 10 ms supply ramp with PD tied low: a short power-on wait ends below 1.62 V and a wrong word is kept with READY high.
      - serious
      - POWER_ON_CYCLES is 65536 (3.28 ms) after POR_N rises. The datasheet states the slowest ramp, beyond which PD must stay high until VDD is valid.
-     - ``rtl/tb/gibor_seq_tb.sv`` with the shipped count (seq_bench).
+     - ``rtl/tb/gibor_seq_tb.sv`` around the model with the shipped count (seq_bench): a 10 ms ramp with PD tied low reads only after the wait, with VDD at 1.8 V, and a 12 ms ramp to 1.62 V with a POR trip of 1.2 V reads with VDD at 1.62 V. The datasheet states the 12 ms limit.
    * - R3
      - PD rises in row 5 and CLK stops 100 ns later, so a synchronised PD never passes and EN and a wordline stay high.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
      - 256 shadow flops clocked at 20 MHz in power-down draw about 115 uA.
      - serious
      - One kit clock gate (``sky130_fd_sc_hd__dlclkp``) for each row of the shadow register, and the sequencer's clock is gated when no read is pending.
-     - The logic testbench checks that only row r's gate opens at its load. The logic's current from the routed netlist (seq_flow) is pending.
+     - The logic testbench checks that only row r's gate opens at its load. ``scripts/seq_flow.py`` (seq_flow) prints the logic's current from the routed netlist while reading and when idle, and the datasheet adds it to the analog wake-up current.
    * - R5
      - marginal_read prints 0 for every sample, because the trip lies ten times from either marginal cell, so the check cannot tell that mismatch acts.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
      - PD released 10 us after POR_N rises is served only when the power-on wait ends.
      - moderate
      - The 3 us wake-up holds from a PD release after the wait, and the datasheet states it. D1 shortens the wait further.
-     - The logic testbench with the shipped count.
+     - The logic testbench around the model with the shipped count (case r10_pd_released_10us_after_por).
    * - R11
      - The rows, the faults and the drawn core's own configuration bring CI to 25 to 30 minutes.
      - moderate
@@ -76,12 +76,12 @@ The plan was reviewed before design work by readers who had no part in it. Each 
      - The logic flow's figure names do not match the locked rows.
      - moderate
      - seq_flow prints setup_slack_ns, hold_slack_ns, route_violations and derate_pct.
-     - seq_flow, pending.
+     - ``scripts/seq_flow.py`` (seq_flow), rows seq_setup_slack, seq_hold_slack, seq_route_violations and seq_derate.
    * - D1
      - VDD rises with PD high and CLK stopped. When CLK starts a second later and PD falls, the power-on counter has not counted, and READY follows 3.28 ms later.
      - serious
      - A PD falling edge after POR_N has risen, where PD was high after POR_N rose, ends the power-on wait. A PD held low since power-on keeps the full wait.
-     - The logic testbench with the shipped count.
+     - The logic testbench around the model with the shipped count (case d1_clock_stopped_1s), and the planted fault ``tests/faults/pd_wait_set_dropped.patch``, which drops the rule and fails seq_bench.
    * - D2
      - Two sense cores wired to each other's bitlines, or swapped wordlines, still read a checkerboard without error, because its cells depend only on the parity of r + c.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
      - Equalising SN to VP itself lets four slices pull the shared VP from 1.21 V to 0.32 V, and a precharge to a rail makes the trip depend on the integration time.
      - serious
      - SN is equalised to VEQ, the drain of a diode-connected copy of the reference column at ten times its current, never to VP or a rail. At five times, four sense nodes at VDD left VEQ 95 mV above VP at the end of the pulse at ss_cold in one mismatch sample.
-     - ``benches/marginal.sp`` with all four columns switching the same way (sense_margin); model_agreement, pending.
+     - ``benches/marginal.sp`` with all four columns switching the same way (sense_margin), and the model bench, whose transistor trip is found with the equalise level of this design (model_agreement).
    * - R21
      - A return device that conducts while SAE is low joins VP and SN in power-down, about 0.1 mA a core.
      - serious
@@ -135,8 +135,8 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R23
      - Once the core is drawn, a fault patched into ``spice/sense_core.spice`` moves nothing, a resistor strap passes LVS, and a bench under a layout fault can probe only labelled nets.
      - serious
-     - The layout fault is a slip that LVS sees, planted in ``layout/sense_core.py``. VP, VEQ, BLR and SN0 to SN3 are labelled in the top cell.
-     - The [[fault]] entries of ``signoff/sense_core.toml`` and ``signoff/gibor.toml``.
+     - The layout fault is a slip that LVS sees, planted in ``layout/sense_core.py``. The model fault is a slip in the reference resistor's jumpers in ``layout/sense_core.py``, which LVS need not see, caught by the project row model_trip_kohm (30 kOhm to 80 kOhm). VP, VEQ, BLR and SN0 to SN3 are labelled in the top cell.
+     - The [[fault]] entries of ``signoff/sense_core.toml`` (``open_mirror_gate.patch``, LVS) and ``signoff/gibor.toml`` (``reference_jumpers.patch``, model_trip_kohm).
    * - R24
      - A 150 Ohm cell read after a blank cell drew 39.8 uA from the column at ff_hot, while SN discharged through a clamp that passes about nine times the reference current into a grounded bitline.
      - serious

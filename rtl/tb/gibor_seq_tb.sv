@@ -1,27 +1,56 @@
 `timescale 1ns / 1ps
 
-module gibor_seq_tb;
+module gibor_seq_harness #(
+  parameter real V_POR = 1.37
+);
 
   localparam int POWER_ON_CYCLES = 65536;
   localparam int BIAS_CYCLES = 12;
   localparam int READ_CYCLES = BIAS_CYCLES + 33;
   localparam realtime PERIOD = 50ns;
   localparam realtime WAKE_LIMIT = 3us;
+  localparam real V_MIN = 1.62;
+  localparam real V_HIGH = 1.8;
 
+  // offsets into a row from the rising edge that starts its EQ pulse
+  localparam realtime IN_EQ = 10ns;
+  localparam realtime IN_WORDLINE = 35ns;
+  localparam realtime IN_SAE_HIGH = 60ns;
+  localparam realtime IN_SAE_LOW = 85ns;
+
+  real vdd = 0.0;
   logic clk = 1'b0;
   logic clk_run = 1'b0;
-  logic pd;
-  logic por_n;
-  logic [15:0] sa_q;
-  logic ready, en, sae, eq;
-  logic [15:0] wl_sel;
+  logic pd = 1'b1;
+  real r_cell [256];
+  logic por_n, ready;
   logic [255:0] word;
 
-  logic [255:0] cells;
-  logic [255:0] previous;
-  logic [15:0] selected, sensed;
+  gibor_model #(.V_POR(V_POR)) model (
+    .vdd(vdd),
+    .clk(clk),
+    .pd(pd),
+    .r_cell(r_cell),
+    .por_n(por_n),
+    .ready(ready),
+    .word(word)
+  );
+
+  logic en, eq, sae;
+  logic [15:0] wl_sel;
+
+  assign en = model.en;
+  assign eq = model.eq;
+  assign sae = model.sae;
+  assign wl_sel = model.wl_sel;
+
+  string case_name = "start";
   int failures = 0;
+  real trip;
+  logic [255:0] expected;
+  logic [255:0] previous;
   int loads [16];
+  realtime load_time [16];
   int seq_edges = 0;
   int eq_pulses = 0;
   realtime clk_rise = 0;
@@ -31,19 +60,10 @@ module gibor_seq_tb;
   realtime wl_rise = 0;
   realtime sae_rise = 0;
   realtime en_rise = 0;
-
-  gibor_seq #(.POWER_ON_CYCLES(POWER_ON_CYCLES)) dut (
-    .clk(clk),
-    .pd(pd),
-    .por_n(por_n),
-    .sa_q(sa_q),
-    .ready(ready),
-    .en(en),
-    .sae(sae),
-    .eq(eq),
-    .wl_sel(wl_sel),
-    .word(word)
-  );
+  realtime por_rise = 0;
+  realtime por_fall = 0;
+  logic held_sae;
+  logic [15:0] sensed_wl_sel;
 
   // stoppable clock
   initial forever begin
@@ -52,51 +72,13 @@ module gibor_seq_tb;
     if (clk_run) clk = ~clk;
   end
 
-  // array and sense amplifiers
-  // the latches resolve the row selected as SAE rises and give the inverse of
-  // the present selection while SAE is low, so a load at any other time than
-  // the SAE window stores a wrong word
-  always_comb begin
-    selected = '0;
-    for (int r = 0; r < 16; r++)
-      if (wl_sel[r]) selected |= cells[16*r +: 16];
-  end
-
-  always @(posedge sae) sensed = selected;
-
-  assign #2 sa_q = sae ? sensed : ~selected;
-
   task automatic check(input bit good, input string what);
     if (!good) begin
       failures++;
-      $display("FAIL at %0t: %s", $time, what);
+      $display("FAIL at %t: %s: %s", $realtime, case_name, what);
     end
   endtask
 
-  task automatic clocks(input int count);
-    repeat (count) @(posedge clk);
-  endtask
-
-  task automatic await_ready(input realtime limit, output realtime seen);
-    realtime start;
-    start = $realtime;
-    fork
-      wait (ready);
-      #(limit);
-    join_any
-    disable fork;
-    seen = $realtime - start;
-  endtask
-
-  function automatic logic [255:0] pattern(input int seed);
-    logic [255:0] value;
-    int state;
-    state = seed;
-    for (int i = 0; i < 8; i++) value[32*i +: 32] = $urandom(state);
-    return value;
-  endfunction
-
-  // invariants
   function automatic bit after(input realtime from, input real cycles);
     return $realtime - from > (cycles - 0.1) * PERIOD && $realtime - from < (cycles + 0.1) * PERIOD;
   endfunction
@@ -105,8 +87,40 @@ module gibor_seq_tb;
     return pd !== 1'b0 || por_n !== 1'b1;
   endfunction
 
+  function automatic int unknown_bits(input logic [255:0] value);
+    int count = 0;
+    for (int i = 0; i < 256; i++)
+      if ($isunknown(value[i])) count++;
+    return count;
+  endfunction
+
+  initial
+    check(model.sequencer.POWER_ON_CYCLES == POWER_ON_CYCLES && model.sequencer.BIAS_CYCLES == BIAS_CYCLES,
+          "the model does not run the shipped POWER_ON_CYCLES and BIAS_CYCLES");
+
+  // invariants
   always @(posedge clk) clk_rise = $realtime;
   always @(negedge clk) clk_fall = $realtime;
+
+  always @(posedge por_n) por_rise = $realtime;
+
+  always @(negedge por_n) begin
+    por_fall = $realtime;
+    #1ns check(!ready && !en && !eq && !sae && wl_sel == '0 && word === '0,
+               "POR_N fell and READY, WORD or the read state stayed");
+  end
+
+  always @(posedge en) begin
+    en_rise = $realtime;
+    eq_pulses = 0;
+    check(clk && $realtime - clk_rise < 1ns, "EN rose away from a rising clock edge");
+    check(pd === 1'b0 && por_n === 1'b1, "EN rose in power-down or reset");
+    check(vdd >= V_MIN, $sformatf("EN rose with VDD at %0.3f V", vdd));
+    #1ns check(!ready, "READY still high after a new read started");
+  end
+
+  always @(negedge en)
+    if (!aborted()) #1ns check(ready, "EN fell without READY");
 
   always @(wl_sel)
     check($onehot0(wl_sel), $sformatf("wl_sel %h is not one-hot", wl_sel));
@@ -118,6 +132,7 @@ module gibor_seq_tb;
     eq_pulses++;
     eq_rise = $realtime;
     check(clk && $realtime - clk_rise < 1ns, "EQ rose away from a rising clock edge");
+    check(en, "EQ rose with EN low");
   end
 
   always @(negedge eq) begin
@@ -127,54 +142,63 @@ module gibor_seq_tb;
 
   always @(posedge sae) begin
     sae_rise = $realtime;
+    sensed_wl_sel = wl_sel;
     check($onehot(wl_sel) && after(wl_rise, 0.5), "SAE rose without a settled wordline");
+    check(clk && $realtime - clk_rise < 1ns, "SAE rose away from a rising clock edge");
   end
 
-  always @(posedge en) begin
-    en_rise = $realtime;
-    eq_pulses = 0;
-  end
+  // each row is checked as it is loaded, against its cells
+  always @(negedge sae)
+    if (!aborted()) begin
+      check(after(sae_rise, 1.0), "SAE not high for one period");
+      #1ns;
+      for (int r = 0; r < 16; r++)
+        if (sensed_wl_sel[r])
+          check(word[16*r +: 16] === expected[16*r +: 16],
+                $sformatf("row %0d loaded %h, cells give %h", r, word[16*r +: 16], expected[16*r +: 16]));
+    end
 
   always @(posedge wl_sel[0])
     check(after(en_rise, BIAS_CYCLES + 0.5), "first wordline not BIAS_CYCLES and a half after EN");
 
   always @(posedge ready) begin
-    check(word === cells, "READY rose with a wrong word");
+    check(word === expected, $sformatf("READY rose with word %h, cells give %h", word, expected));
     check(after(en_rise, READ_CYCLES), "READY not READ_CYCLES after EN");
     check(eq_pulses == 16, $sformatf("EQ pulsed %0d times in a read", eq_pulses));
-    #1 check(!en, "EN still high after READY rose");
+    #1ns check(!en, "EN still high after READY rose");
   end
 
   always @(posedge pd)
-    #1 check(!eq && !sae && wl_sel == '0, "EQ, SAE or a wordline high after PD rose");
+    #1ns check(!en && !eq && !sae && wl_sel == '0, "EN, EQ, SAE or a wordline high after PD rose");
 
   for (genvar r = 0; r < 16; r++) begin : wordline
     always @(posedge wl_sel[r]) begin
       wl_rise = $realtime;
       check(!clk && $realtime - clk_fall < 1ns && $realtime - eq_fall < 1ns,
             $sformatf("wordline %0d rose away from the falling edge that ends EQ", r));
-      check(!sae, $sformatf("wordline %0d rose with SAE high", r));
+      check(!sae && en, $sformatf("wordline %0d rose with SAE high or EN low", r));
     end
 
     always @(negedge wl_sel[r])
       if (!aborted()) check(after(sae_rise, 0.5), $sformatf("wordline %0d fell away from SAE", r));
   end
 
-  always @(posedge dut.seq_clk) seq_edges++;
+  always @(posedge model.sequencer.seq_clk) seq_edges++;
 
   // row gates, judged by SAE held over the low clock phase and the wordline
   // that was high as SAE rose
-  logic held_sae;
-  logic [15:0] sensed_wl_sel;
-
   always @(negedge clk) held_sae = sae;
-  always @(posedge sae) sensed_wl_sel = wl_sel;
 
   for (genvar r = 0; r < 16; r++) begin : watch
-    always @(posedge dut.shadow[r].load_clk) begin
+    always @(posedge model.sequencer.shadow[r].load_clk) begin
       loads[r]++;
+      load_time[r] = $realtime;
       check(held_sae && sensed_wl_sel == 16'd1 << r, $sformatf("row %0d loaded outside its SAE window", r));
     end
+
+    always @(word[16*r +: 16])
+      check($realtime == load_time[r] || $realtime == por_fall,
+            $sformatf("row %0d of WORD changed without its load or a POR", r));
   end
 
   function automatic bit each_row_once();
@@ -187,156 +211,485 @@ module gibor_seq_tb;
     for (int r = 0; r < 16; r++) loads[r] = 0;
   endtask
 
-  task automatic full_read(input string name);
-    realtime wake;
-    clear_loads();
-    pd = 1'b0;
-    await_ready(WAKE_LIMIT, wake);
-    #1ns;
-    check(ready, $sformatf("%s: no READY within %0t", name, WAKE_LIMIT));
-    check(word === cells, $sformatf("%s: word %h", name, word));
-    check(each_row_once(), $sformatf("%s: a row gate did not open exactly once", name));
-    $display("%s: READY %0.0f ns after PD fell", name, wake);
+  // cells
+  function automatic real cell_value(input logic programmed, input int choice);
+    case (choice % 5)
+      0: return programmed ? 150.0 : 1.2 * trip;
+      1: return programmed ? 5e3 : 70e3;
+      2: return programmed ? 20e3 : 150e3;
+      3: return programmed ? 35e3 : 500e3;
+      default: return programmed ? 0.85 * trip : 1e9;
+    endcase
+  endfunction
+
+  // every kilohm value appears in each row and column, and the expected word
+  // is taken from the resistances against the trip for a low phase of
+  // integration, never from the bits
+  task automatic set_cells(input logic [255:0] bits, input int mix);
+    trip = model.trip_resistance(PERIOD / 2 * 1e-9);
+    for (int i = 0; i < 256; i++) begin
+      r_cell[i] = cell_value(bits[i], 3 * i + i / 16 + mix);
+      expected[i] = r_cell[i] < trip;
+      if (r_cell[i] > 0.9 * trip && r_cell[i] < 1.1 * trip)
+        check(0, $sformatf("cell %0d at %0.0f Ohm lies within 10 %% of the trip", i, r_cell[i]));
+    end
   endtask
 
-  // a new read of pattern seed, which the caller then aborts
-  task automatic start_read(input int seed);
+  // supply
+  task automatic ramp(input real target, input realtime duration);
+    real start;
+    int steps;
+    start = vdd;
+    steps = duration >= 10us ? int'(duration / 1us) : 10;
+    for (int step = 1; step <= steps; step++) begin
+      #(duration / steps);
+      vdd = step == steps ? target : start + (target - start) * step / steps;
+    end
+  endtask
+
+  // bounded waits, READY by its rising edge because it stays high in power-down
+  task automatic await_ready(input realtime limit, output realtime seen);
+    realtime start;
+    start = $realtime;
+    fork begin
+      fork
+        @(posedge ready);
+        #(limit);
+      join_any
+      disable fork;
+    end join
+    seen = $realtime - start;
+  endtask
+
+  task automatic await_en(input realtime limit);
+    fork begin
+      fork
+        wait (en === 1'b1);
+        #(limit);
+      join_any
+      disable fork;
+    end join
+  endtask
+
+  task automatic await_por(input realtime limit);
+    fork begin
+      fork
+        wait (por_n === 1'b1);
+        #(limit);
+      join_any
+      disable fork;
+    end join
+  endtask
+
+  task automatic await_row(input int row);
+    fork begin
+      fork
+        begin
+          wait (en === 1'b1);
+          repeat (row + 1) @(posedge eq);
+        end
+        #((READ_CYCLES + 4) * PERIOD);
+      join_any
+      disable fork;
+    end join
+  endtask
+
+  task automatic clocks(input int count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  task automatic stop_clock();
+    if (clk_run) @(negedge clk) clk_run = 1'b0;
+  endtask
+
+  function automatic string ready_text();
+    if (ready !== 1'b1) return "no READY";
+    return "READY";
+  endfunction
+
+  // a negative wake time stands for no READY within the limit
+  function automatic string wake_text(input realtime wake);
+    if (wake < 0) return "no READY";
+    return $sformatf("READY %0.0f ns after PD fell", wake);
+  endfunction
+
+  // PD falls 2 ns after a rising edge, the longest path through the synchroniser
+  task automatic full_read(output realtime wake);
+    clear_loads();
+    @(posedge clk) #2ns pd = 1'b0;
+    await_ready(WAKE_LIMIT, wake);
+    #1ns;
+    check(ready, $sformatf("no READY within %t of PD falling", WAKE_LIMIT));
+    check(word === expected, $sformatf("word %h, cells give %h", word, expected));
+    check(each_row_once(), "a row gate did not open exactly once");
+    if (ready !== 1'b1) wake = -1;
+  endtask
+
+  task automatic power_down_then_read(input logic [255:0] bits, input int mix, output realtime wake);
+    pd = 1'b1;
+    previous = word;
+    set_cells(bits, mix);
+    seq_edges = 0;
+    clocks(20);
+    check(word === previous && ready === 1'b1 && seq_edges == 0,
+          "WORD or READY changed or the sequencer clock ran in power-down");
+    full_read(wake);
+  endtask
+
+  // cases
+
+  task automatic power_on_ramp(input string name, input real target, input realtime duration,
+                               input logic [255:0] bits, output string detail);
+    realtime start, wake;
+    real v_por, v_en;
+    int edges;
+    case_name = name;
+    start = $realtime;
+    pd = 1'b0;
+    clk_run = 1'b1;
+    set_cells(bits, 0);
+    clear_loads();
+    fork
+      ramp(target, duration);
+      begin
+        await_por(duration + 1ms);
+        v_por = vdd;
+        check(por_n === 1'b1, "POR_N did not rise");
+        check(!en && !ready && word === '0, "outputs not reset as POR_N rose");
+        await_en(POWER_ON_CYCLES * PERIOD + 1us);
+        v_en = vdd;
+        edges = int'(($realtime - por_rise) / PERIOD);
+        check(en && edges >= POWER_ON_CYCLES && edges <= POWER_ON_CYCLES + 6,
+              $sformatf("read started %0d clocks after POR_N rose", edges));
+        await_ready(WAKE_LIMIT, wake);
+        #1ns;
+        check(ready && word === expected && each_row_once(), $sformatf("power-on read gave %h", word));
+      end
+    join
+    detail = $sformatf("POR_N %0.3f ms into the ramp with VDD at %0.3f V, EN %0d clocks later with VDD at %0.3f V, %s, %0d unknown bits",
+                       (por_rise - start) / 1ms, v_por, edges, v_en, ready_text(), unknown_bits(word));
+  endtask
+
+  task automatic idle_gating(input string name, output string detail);
+    case_name = name;
+    seq_edges = 0;
+    clocks(200);
+    check(seq_edges == 0 && ready, $sformatf("sequencer clock ran %0d edges when idle", seq_edges));
+    detail = $sformatf("%0d sequencer edges in 200 clocks", seq_edges);
+  endtask
+
+  task automatic pattern_read(input string name, input logic [255:0] bits, input int mix, output string detail);
+    realtime wake;
+    case_name = name;
+    power_down_then_read(bits, mix, wake);
+    detail = $sformatf("%s, trip %0.1f kOhm", wake_text(wake), trip / 1e3);
+  endtask
+
+  // the new cells are the inverse of the word, so that every bit of an
+  // unloaded row tells old from new
+  task automatic abort(input string name, input int row, input realtime phase, input bit stop,
+                       input logic level, output string detail);
+    realtime wake;
+    logic [255:0] aborted_word;
+    case_name = name;
     pd = 1'b1;
     clocks(10);
     previous = word;
-    cells = pattern(seed);
+    set_cells(~previous, row + 3);
     clear_loads();
-    pd = 1'b0;
-  endtask
+    @(posedge clk) #2ns pd = 1'b0;
+    await_row(row);
+    #(phase);
+    pd = 1'b1;
+    if (stop) clk_run = 1'b0;
+    #1ns;
+    aborted_word = word;
+    check(!en && !sae && !eq && wl_sel == '0, "PD did not stop the read at once");
+    check(!ready, "READY high after an aborted read");
+    if (stop) check(clk === level, "CLK not stopped at the intended level");
+    for (int r = 0; r < 16; r++)
+      check(word[16*r +: 16] === (r < row ? expected[16*r +: 16] : previous[16*r +: 16]),
+            $sformatf("row %0d holds %h after the abort", r, word[16*r +: 16]));
 
-  // after an abort with CLK stopped, nothing moves until PD falls again
-  task automatic hold_after_abort(input string name);
-    previous = word;
-    #10us;
-    check(!eq && word === previous && !ready, {"EQ, WORD or READY changed ", name});
-    clk_run = 1'b1;
+    if (stop) begin
+      #10us;
+      check(!eq && !en && !ready && word === aborted_word, "EQ, EN, READY or WORD moved with CLK stopped");
+      clk_run = 1'b1;
+    end
     seq_edges = 0;
     clocks(100);
-    check(seq_edges == 0 && !en && !ready && word === previous,
-          {"sequencer ran in power-down ", name});
+    check(seq_edges == 0 && !en && !ready && word === aborted_word, "sequencer ran in power-down after the abort");
+
+    full_read(wake);
+    detail = wake_text(wake);
   endtask
 
-  realtime wake, por_rise;
-  int edges;
-
-  // drive the resets as events so that the asynchronous clears fire at time 0
-  initial begin
-    $timeformat(-9, 0, " ns", 0);
+  task automatic pd_pulse(input string name, input int row, input realtime width, output string detail);
+    realtime old_finish, pulse_end, wake;
+    case_name = name;
     pd = 1'b1;
-    por_n = 1'b0;
+    clocks(10);
+    previous = word;
+    set_cells(~previous, 7);
+    @(posedge clk) #2ns pd = 1'b0;
+    await_en(10 * PERIOD);
+    old_finish = en_rise + READ_CYCLES * PERIOD;
+    await_row(row);
+    #(IN_WORDLINE);
+    pd = 1'b1;
+    #(width);
+    pd = 1'b0;
+    pulse_end = $realtime;
+    check(!en && !ready && wl_sel == '0, "the PD pulse did not stop the read");
     clear_loads();
+    await_ready(WAKE_LIMIT, wake);
+    #1ns;
+    check(ready, "no READY after the PD pulse");
+    check(pulse_end + wake > old_finish + PERIOD, "READY rose at the end of the aborted read");
+    check(en_rise > pulse_end, "no new read after the PD pulse");
+    check(word === expected && each_row_once(), $sformatf("read after the PD pulse gave %h", word));
+    if (ready === 1'b1)
+      detail = $sformatf("READY %0.0f ns after the pulse, %0.0f ns after the aborted read would have ended",
+                         wake, pulse_end + wake - old_finish);
+    else
+      detail = "no READY";
+  endtask
 
-    // power-on wait, PD low since POR
-    cells = 256'haaaa5555aaaa5555aaaa5555aaaa5555aaaa5555aaaa5555aaaa5555aaaa5555;
-    clk_run = 1'b1;
-    #200ns pd = 1'b0;
-    #300ns;
-    check(!ready && !en && word === '0, "outputs not reset during POR");
-    por_n = 1'b1;
-    por_rise = $realtime;
-    fork
-      wait (en);
-      clocks(POWER_ON_CYCLES + 20);
-    join_any
-    disable fork;
+  // a dip to 0.7 V for 10 us with 1 us edges, PD left low
+  task automatic dip(input string name, output string detail);
+    realtime low;
+    case_name = name;
+    check(ready === 1'b1 && word !== '0, "no word to clear before the dip");
+    ramp(0.7, 1us);
+    #1ns;
+    check(por_n === 1'b0, "POR_N stayed high in the dip");
+    check(!ready && word === '0 && !en, "the dip did not clear READY and WORD");
+    #10us;
+    ramp(V_HIGH, 1us);
+    await_por(10us);
+    check(por_n === 1'b1 && !ready && word === '0, "POR_N not back, or READY or WORD set, after the dip");
+    low = por_rise - por_fall;
+    detail = $sformatf("POR_N low for %0.2f us", low / 1us);
+  endtask
+
+  task automatic full_wait(input string name, input logic [255:0] bits, output string detail);
+    realtime wake;
+    int edges;
+    case_name = name;
+    check(pd === 1'b0 && por_n === 1'b1 && !en, "not in the power-on wait with PD low");
+    set_cells(bits, 4);
+    clear_loads();
+    await_en(POWER_ON_CYCLES * PERIOD + 1us);
     edges = int'(($realtime - por_rise) / PERIOD);
     check(en && edges >= POWER_ON_CYCLES && edges <= POWER_ON_CYCLES + 6,
-          $sformatf("power-on read started after %0d clocks", edges));
+          $sformatf("read started %0d clocks after POR_N rose", edges));
     await_ready(WAKE_LIMIT, wake);
-    check(ready && word === cells, "power-on read failed");
-    $display("power-on wait: EN after %0d clocks, READY %0.0f ns later", edges, wake);
+    #1ns;
+    check(ready && word === expected && each_row_once(), $sformatf("read after the wait gave %h", word));
+    detail = $sformatf("EN %0d clocks after POR_N rose, %s", edges, ready_text());
+  endtask
 
-    // sequencer clock gated when idle
-    seq_edges = 0;
-    clocks(200);
-    check(seq_edges == 0, $sformatf("sequencer clock ran %0d edges when idle", seq_edges));
-
-    // POR clears READY and the word
-    #7ns por_n = 1'b0;
-    #1ns check(!ready && word === '0 && !en, "POR did not clear READY and the word");
-
-    // PD released during the power-on wait
-    cells = pattern(1);
-    #500ns por_n = 1'b1;
+  // PD high at some time in the wait ends it, and no second read follows
+  task automatic release_in_wait(input string name, input logic [255:0] bits, output string detail);
+    string ignored;
+    realtime wake;
+    dip(name, ignored);
+    set_cells(bits, 1);
     clocks(1000);
     check(!en, "read started early in the power-on wait");
     pd = 1'b1;
     clocks(20);
     check(!en && !ready, "read started while PD was high");
-    full_read("release during the wait");
-    clocks(POWER_ON_CYCLES + 10);
-    check(ready && !en, "second read at the end of the power-on wait");
-
-    // PD high and CLK stopped for a long time after POR
-    por_n = 1'b0;
-    pd = 1'b1;
-    @(negedge clk) clk_run = 1'b0;
-    cells = pattern(2);
-    #1us por_n = 1'b1;
-    #10ms;
-    check(!ready && !en, "read started with CLK stopped");
-    clk_run = 1'b1;
-    #20ns full_read("wake-up after a long stop");
-
-    // WORD and READY hold in power-down
-    previous = word;
-    pd = 1'b1;
-    cells = ~cells;
+    full_read(wake);
     seq_edges = 0;
-    clocks(200);
-    check(word === previous && ready, "WORD or READY changed in power-down");
-    check(seq_edges == 0, "sequencer clock ran in power-down");
+    clocks(POWER_ON_CYCLES + 10);
+    check(ready && !en && seq_edges == 0, "a second read at the end of the power-on wait");
+    detail = wake_text(wake);
+  endtask
 
-    // ordinary wake-up, READY falls as the read starts
-    #7ns pd = 1'b0;
-    wait (en);
-    check(!ready, "READY still high after a new read started");
+  // power off, then on with PD high, PD released 10 us after POR_N
+  task automatic release_after_por(input string name, input logic [255:0] bits, output string detail);
+    realtime wake;
+    case_name = name;
     pd = 1'b1;
-    #1ns check(!en, "EN stayed high after PD rose");
-    clocks(10);
-    full_read("wake-up after power-down");
+    ramp(0.0, 10us);
+    #1ns check(por_n === 1'b0 && !ready && word === '0, "power-off left POR_N, READY or WORD");
+    #50us;
+    set_cells(bits, 2);
+    fork
+      ramp(V_HIGH, 20us);
+      begin
+        await_por(100us);
+        check(por_n === 1'b1 && !en && !ready, "POR_N did not rise, or a read started with PD high");
+        #10us;
+        full_read(wake);
+      end
+    join
+    detail = wake_text(wake);
+  endtask
 
-    // PD aborts a read in row 5 with SAE high and CLK stopped
-    start_read(3);
-    wait (sae && wl_sel[5]);
-    @(negedge clk) #5ns;
+  task automatic wake_after_stop(input string name, input logic [255:0] bits, input realtime stopped,
+                                 output string detail);
+    realtime wake;
+    case_name = name;
     pd = 1'b1;
-    clk_run = 1'b0;
-    #1ns;
-    check(!en && !sae && !eq && wl_sel == '0, "PD did not stop the read without a clock");
-    check(!ready, "READY after an aborted read");
-    check(word[0 +: 80] === cells[0 +: 80] && word[80 +: 176] === previous[80 +: 176],
-          "aborted read left the wrong rows");
-    hold_after_abort("after an abort");
-    full_read("read after an abort");
+    stop_clock();
+    ramp(0.0, 10us);
+    #50us;
+    set_cells(bits, 3);
+    fork
+      ramp(V_HIGH, 20us);
+      await_por(100us);
+    join
+    check(por_n === 1'b1 && !en && !ready && word === '0, "POR_N did not rise, or outputs not reset");
+    #(stopped);
+    check(!en && !ready && word === '0, "outputs moved with CLK stopped");
+    clk_run = 1'b1;
+    full_read(wake);
+    detail = $sformatf("CLK stopped for %0.3f s, %s", stopped / 1s, wake_text(wake));
+  endtask
 
-    // PD aborts a read in the EQ pulse of row 9 with CLK stopped high
-    start_read(4);
-    repeat (10) @(posedge eq);
-    #5ns;
-    pd = 1'b1;
-    clk_run = 1'b0;
-    #1ns;
-    check(clk && !en && !sae && !eq && wl_sel == '0, "PD did not stop the read with CLK high");
-    check(!ready, "READY after a read aborted with CLK high");
-    check(word[0 +: 144] === cells[0 +: 144] && word[144 +: 112] === previous[144 +: 112],
-          "read aborted with CLK high left the wrong rows");
-    check(clk, "CLK not held high after the abort");
-    hold_after_abort("after an abort with CLK high");
-    full_read("read after an abort with CLK high");
+endmodule
 
-    $display("failures = %0d", failures);
-    $finish;
+module gibor_seq_tb;
+
+  gibor_seq_harness main ();
+  gibor_seq_harness #(.V_POR(1.2)) slow ();
+
+  // bits of tests/cases/permuted.txt
+  localparam logic [255:0] PERMUTED = 256'h162b26d5a562c73f5ff3eefbf37c706193644295edf3052473a1a05600e08a51;
+  localparam logic [255:0] CHECKERBOARD = {8{32'h5555aaaa}};
+
+  string name;
+  string detail;
+  int reported = 0;
+
+  function automatic int failures();
+    return main.failures + slow.failures;
+  endfunction
+
+  task automatic report();
+    int found;
+    string verdict;
+    found = failures() - reported;
+    reported = failures();
+    verdict = "pass";
+    if (found != 0) verdict = $sformatf("%0d failures", found);
+    $display("case %s: %s, %s", name, verdict, detail);
+  endtask
+
+  function automatic logic [255:0] random_bits(input int seed);
+    logic [255:0] value;
+    int state;
+    state = seed;
+    for (int i = 0; i < 8; i++) value[32*i +: 32] = $random(state);
+    return value;
+  endfunction
+
+  function automatic bit all_differ(input logic [255:0] bits);
+    logic [15:0] columns [16];
+    for (int r = 0; r < 16; r++)
+      for (int c = 0; c < 16; c++) columns[c][r] = bits[16*r + c];
+    for (int a = 0; a < 16; a++)
+      for (int b = a + 1; b < 16; b++)
+        if (bits[16*a +: 16] == bits[16*b +: 16] || columns[a] == columns[b]) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  // rows and clock states of the aborts
+  int abort_row [12] = '{0, 5, 9, 15, 0, 5, 9, 15, 0, 5, 9, 15};
+  realtime abort_phase [12];
+  string phase_name [12];
+  string clock_name [3] = '{"running", "stopped_low", "stopped_high"};
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+
+    // 1.62 V at 10 ms, and on to 1.8 V at the same slope
+    name = "r2_ramp_10ms_pd_low";
+    main.power_on_ramp(name, main.V_HIGH, 10ms * main.V_HIGH / main.V_MIN, random_bits(1), detail);
+    report();
+
+    name = "idle_gating";
+    main.idle_gating(name, detail);
+    report();
+
+    name = "pattern_kilohm_random";
+    main.pattern_read(name, random_bits(2), 0, detail);
+    report();
+
+    name = "pattern_kilohm_checkerboard";
+    main.pattern_read(name, CHECKERBOARD, 1, detail);
+    report();
+
+    name = "pattern_kilohm_checkerboard_inverse";
+    main.pattern_read(name, ~CHECKERBOARD, 2, detail);
+    report();
+
+    name = "pattern_rows_and_columns_differ";
+    main.case_name = name;
+    main.check(all_differ(PERMUTED), "two rows or two columns of the pattern are equal");
+    main.pattern_read(name, PERMUTED, 3, detail);
+    report();
+
+    name = "pattern_all_programmed";
+    main.pattern_read(name, '1, 4, detail);
+    report();
+
+    name = "pattern_all_blank";
+    main.pattern_read(name, '0, 0, detail);
+    report();
+
+    // running clock first, then stopped low and stopped high
+    abort_phase = '{main.IN_EQ, main.IN_WORDLINE, main.IN_SAE_HIGH, main.IN_SAE_LOW,
+                    main.IN_WORDLINE, main.IN_SAE_LOW, main.IN_WORDLINE, main.IN_SAE_LOW,
+                    main.IN_EQ, main.IN_SAE_HIGH, main.IN_EQ, main.IN_SAE_HIGH};
+    phase_name = '{"eq", "wordline", "sae_high", "sae_low",
+                   "wordline", "sae_low", "wordline", "sae_low",
+                   "eq", "sae_high", "eq", "sae_high"};
+    for (int k = 0; k < 12; k++) begin
+      name = $sformatf("abort_row%0d_in_%s_clock_%s", abort_row[k], phase_name[k], clock_name[k / 4]);
+      main.abort(name, abort_row[k], abort_phase[k], k >= 4, k >= 8, detail);
+      report();
+    end
+
+    name = "pd_pulse_30ns_row7";
+    main.pd_pulse(name, 7, 30ns, detail);
+    report();
+
+    name = "dip_clears_ready_and_word";
+    main.dip(name, detail);
+    report();
+
+    name = "pd_low_since_power_on_waits";
+    main.full_wait(name, random_bits(3), detail);
+    report();
+
+    name = "pd_high_in_wait_ends_it";
+    main.release_in_wait(name, random_bits(4), detail);
+    report();
+
+    name = "r10_pd_released_10us_after_por";
+    main.release_after_por(name, random_bits(5), detail);
+    report();
+
+    name = "slowest_ramp_12ms_por_1v2";
+    main.stop_clock();
+    slow.power_on_ramp(name, slow.V_MIN, 12ms, random_bits(6), detail);
+    slow.stop_clock();
+    report();
+
+    name = "d1_clock_stopped_1s";
+    main.wake_after_stop(name, random_bits(7), 1s, detail);
+    report();
+
+    $display("failures = %0d", failures());
+    $finish(0);
   end
 
   initial begin
-    #100ms;
-    $display("timeout at %0t ns", $time);
+    #2s;
+    $display("timeout at %t", $realtime);
     $fatal(1);
   end
 

@@ -1,0 +1,156 @@
+`timescale 1ns / 1ps
+
+module gibor_model #(
+  parameter int POWER_ON_CYCLES = 65536,
+  parameter int BIAS_CYCLES = 12,
+
+  // corner parameters, typical values of the model bench at tt
+  parameter real V_BL = 0.1993,         // reference bitline (V)
+  parameter real I_REF = 3.842e-6,      // reference current (A)
+  parameter real R_ACC = 1012.0,        // access device on (Ohm)
+  parameter real MIRROR_RATIO = 0.9988, // slice unit over master, SN = VP
+  parameter real C_SN = 83.6e-15,       // sense node (F)
+  parameter real T_LATCH = 2.54e-9,     // SAE to Q (s)
+  parameter real T_WORDLINE = 3.17e-9,  // end of EQ to the wordline at 90 % (s)
+  parameter real T_BIAS = 0.157e-6,     // EN to settled bias (s)
+  parameter real V_POR = 1.373,         // POR trip (V)
+  parameter real T_POR = 2.77e-6,       // trip to POR_N release (s)
+
+  // limits of the read path
+  parameter real V_MIN = 1.62,          // least supply with headroom (V)
+  parameter real V_DECIDE = 25e-3       // five sigma of a 5 mV latch offset (V)
+) (
+  input  real vdd,
+  input  logic clk,
+  input  logic pd,
+  input  real r_cell [256],
+  output logic por_n,
+  output logic ready,
+  output logic [255:0] word
+);
+
+  logic en, sae, eq;
+  logic [15:0] wl_sel;
+  logic [15:0] sa_q;
+
+  gibor_seq #(
+    .POWER_ON_CYCLES(POWER_ON_CYCLES),
+    .BIAS_CYCLES(BIAS_CYCLES)
+  ) sequencer (
+    .clk(clk),
+    .pd(pd),
+    .por_n(por_n),
+    .sa_q(sa_q),
+    .ready(ready),
+    .en(en),
+    .sae(sae),
+    .eq(eq),
+    .wl_sel(wl_sel),
+    .word(word)
+  );
+
+  // read equation
+  // From the end of EQ the sense node integrates the mirror current
+  // MIRROR_RATIO * I_REF, and from the wordline on the cell current
+  // V_BL / (r + R_ACC) against it. The trip is therefore
+  // V_BL * (1 - T_WORDLINE / t_int) / (MIRROR_RATIO * I_REF) - R_ACC, which for a
+  // long integration is R_REF + R_acc,ref - R_ACC.
+  function automatic real trip_resistance(input real t_int);
+    return V_BL * (1.0 - T_WORDLINE / t_int) / (MIRROR_RATIO * I_REF) - R_ACC;
+  endfunction
+
+  function automatic real cell_current(input real r);
+    return V_BL / (r + R_ACC);
+  endfunction
+
+  // sense node swing from the balance point, positive for a blank cell
+  function automatic real swing(input real i_cell, input real t_int, input real t_cell);
+    return (MIRROR_RATIO * I_REF * t_int - i_cell * t_cell) / C_SN;
+  endfunction
+
+  // power-on reset
+  // POR_N follows T_POR after VDD has risen through V_POR, and any dip under
+  // the trip starts the delay again
+  int por_epoch = 0;
+  logic above = 1'b0;
+
+  initial por_n = 1'b0;
+
+  always @(vdd)
+    if (vdd < V_POR) begin
+      above = 1'b0;
+      por_epoch++;
+      por_n = 1'b0;
+    end else if (!above) begin
+      above = 1'b1;
+      por_epoch++;
+      fork
+        release_after(por_epoch);
+      join_none
+    end
+
+  task automatic release_after(input int epoch);
+    #(T_POR * 1s);
+    if (epoch == por_epoch) por_n = 1'b1;
+  endtask
+
+  // bias and equalise events
+  realtime t_en = 0;
+  realtime t_eq_fall = 0;
+  realtime t_wl_rise = 0;
+  logic equalised = 1'b0;
+
+  always @(posedge en) t_en = $realtime;
+
+  always @(negedge eq) begin
+    t_eq_fall = $realtime;
+    equalised = 1'b1;
+  end
+
+  always @(wl_sel)
+    if (wl_sel != '0) t_wl_rise = $realtime;
+
+  // latch decisions
+  // a strobe with the bias unsettled, no equalise since the last strobe, more
+  // than one wordline, too low a supply or too small a swing gives an unknown bit
+  logic [15:0] decision;
+  int strobe = 0;
+
+  function automatic logic decide(input int column);
+    real t_int, t_cell, i_cell, dv;
+    int row;
+    if (!en || vdd < V_MIN || !equalised) return 1'bx;
+    if (($realtime - t_en) * 1e-9 < T_BIAS) return 1'bx;
+    if (!$onehot0(wl_sel)) return 1'bx;
+    i_cell = 0.0;
+    for (row = 0; row < 16; row++)
+      if (wl_sel[row]) i_cell = cell_current(r_cell[16 * row + column]);
+    t_int = ($realtime - t_eq_fall) * 1e-9;
+    t_cell = ($realtime - (t_eq_fall > t_wl_rise ? t_eq_fall : t_wl_rise)) * 1e-9 - T_WORDLINE;
+    if (t_int <= 0.0) return 1'bx;
+    dv = swing(i_cell, t_int, t_cell > 0.0 ? t_cell : 0.0);
+    if (dv < V_DECIDE && dv > -V_DECIDE) return 1'bx;
+    return dv < 0.0;
+  endfunction
+
+  // Q stays low in reset and shows the decision T_LATCH after SAE rises, so a
+  // load before then stores a zero
+  always @(posedge sae) begin
+    for (int column = 0; column < 16; column++) decision[column] = decide(column);
+    equalised = 1'b0;
+    strobe++;
+    fork
+      resolve_after(strobe);
+    join_none
+  end
+
+  task automatic resolve_after(input int this_strobe);
+    #(T_LATCH * 1s);
+    if (sae && this_strobe == strobe) sa_q = decision;
+  endtask
+
+  always @(negedge sae) sa_q = '0;
+
+  initial sa_q = '0;
+
+endmodule

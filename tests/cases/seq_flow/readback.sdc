@@ -1,0 +1,10 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design gibor_seq
+create_clock -name clk -period 50.0000 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+set_false_path\
+    -from [get_ports {pd}]

@@ -41,6 +41,18 @@ After POR_N rises, the first read waits 65536 clocks (3.28 ms), which covers a l
 
 In power-down EN is low. The bias pulls its gates to the rails, VCLAMP, every bitline and every sense node sit at VSS, VP is at VDD, the latches are in reset and every wordline is low. Only the POR detector draws current.
 
+## Model and logic
+
+`rtl/gibor_model.sv` is a real-number model of the macro around the real sequencer. It takes VDD as a real, PD, CLK and the resistance of each cell, and gives POR_N, READY and WORD. POR_N follows the POR's delay after VDD rises through its trip. Each bit is decided as SAE rises, from the swing of the sense node since the end of EQ, in which the mirror current MIRROR_RATIO * I_REF flows from the end of EQ and the cell current V_BL / (r + R_ACC) from the wordline delay T_WORDLINE after it. A strobe less than T_BIAS after EN, with no EQ since the last strobe, with two wordlines, with VDD under 1.62 V or with a swing under 25 mV gives an unknown bit, and the latch output shows the decision only T_LATCH after SAE. Its trip resistance is
+
+    R_trip = V_BL (1 - T_WORDLINE / t_int) / (MIRROR_RATIO * I_REF) - R_ACC
+
+with an integration time t_int of 25 ns at 20 MHz.
+
+The model bench (`scripts/model_bench.py`, decks in `benches/model/`) runs at every corner. It simulates the extracted sense core with the bias, wordline driver and POR schematics to get the model's parameters: the reference bitline voltage, the reference current (through a copy of the mirror master at the core's VP), the mirror ratio of a slice held at SN = VP, the access device's on-resistance at the reference current, the sense-node capacitance, the wordline delay from the end of EQ to 90 % of VDD, the latch decision time, the bias settling and the POR's trip and delay. It runs the model on them (`rtl/tb/gibor_model_run.sv`, a supply ramp and a checkerboard read with a row of cells at 0.8 and 1.25 times the trip), and then bisects the cell resistance on a transistor slice that reads through the wordline driver at the shipped timing, after a blank and after a programmed cell on the same column. It prints the model's trip (`trip_kohm`, held between 30 kOhm and 80 kOhm by the project row model_trip_kohm), the two transistor trips and the larger relative difference (`trip_error_pct`, the row model_agreement).
+
+The logic testbench (`rtl/tb/gibor_seq_tb.sv`, `make seq-bench`) runs around the model with the shipped counts and checks WORD, READY, EN, EQ, SAE and WL_SEL on patterns with kilohm cells on both sides of the trip, a pattern whose rows and columns all differ, PD aborts at several rows with the clock running and stopped, a 30 ns PD pulse, slow supply ramps, a dip under the POR trip and the power-on cases of the design review. The reset test (`rtl/tb/gibor_seq_reset_tb.sv`, `make seq-reset`) starts every input and state unknown and counts the outputs that are still unknown after POR. `make seq-flow` takes the sequencer through the PDK's stock OpenROAD flow (`flow/gibor_seq/`, `scripts/seq_flow.py`) with the slow and fast sky130_fd_sc_hd Liberty, a 5 % derate and a 20 MHz clock, times the half-cycle edges of EQ, WL_SEL and SAE, and reports the logic's current from a gate-level read and an idle spell.
+
 ## Results
 
 The sense core is drawn (`layout/sense_core.py`) and every bench that contains it simulates its extraction, with the wire capacitance that Magic finds. The bias, POR, wordline drivers and array are simulated from their schematics, with junction areas and estimated wire loads. The view column says which of the two a figure rests on: "extracted core" where the bench contains the drawn sense core, "schematic" where it contains none.
