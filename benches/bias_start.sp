@@ -41,12 +41,12 @@ Cw1 VCLAMP VSS 40f
 * The zero-volt sources VI and VR measure the bias supply and the supply of
 * one sense core, its reference column and four slices.
 
-* case a: supply up, EN rises at 1.5 us and falls at 4 us
+* case a: supply up, EN rises at 1 us and falls at 2.5 us
 VDDA VSUPA 0 {vdd}
 RSA VSUPA VDDA 1
 VIA VDDA BIASA 0
 VRA VDDA TOPA 0
-VENA ENSRCA 0 pulse(0 {vdd} 1.5u 1n 1n 2.5u 20u)
+VENA ENSRCA 0 pulse(0 {vdd} 1u 1n 1n 1.5u 20u)
 RENA ENSRCA ENINA 1k
 XBA ENINA 0 0 VDDA VDDA EN_A sky130_fd_sc_hd__buf_2
 XDA EN_A VCLAMPA BIASA 0 bias
@@ -70,17 +70,17 @@ XLB VCLAMPB EN_B TOPB VDDB 0 macro_load
 
 .control
 * every node starts at 0 V, so the beta multiplier must start on its own
-tran 0.5n 6u 0 0.5n uic
+tran 0.5n 3.5u 0 0.5n uic
 
 * final values with EN high, the core carrying fifteen times the reference current,
 * once in its reference column, once in each slice and ten times in the copy of VP
-meas tran i_fin_a avg i(VRA) from=3.5u to=4u
-meas tran i_fin_b avg i(VRB) from=3.5u to=4u
-meas tran v_fin_a avg v(XLA.XSC0.BLR) from=3.5u to=4u
-meas tran v_vp_a avg v(XLA.XSC0.VP) from=3.5u to=4u
-meas tran v_rep_a avg v(XDA.RBL) from=3.5u to=4u
-meas tran i_on avg i(VIA) from=3.5u to=4u
-meas tran i_off avg i(VIA) from=5u to=6u
+meas tran i_fin_a avg i(VRA) from=2u to=2.5u
+meas tran i_fin_b avg i(VRB) from=2u to=2.5u
+meas tran v_fin_a avg v(XLA.XSC0.BLR) from=2u to=2.5u
+meas tran v_vp_a avg v(XLA.XSC0.VP) from=2u to=2.5u
+meas tran v_rep_a avg v(XDA.RBL) from=2u to=2.5u
+meas tran i_on avg i(VIA) from=2u to=2.5u
+meas tran i_off avg i(VIA) from=3u to=3.5u
 
 * A bias that never starts leaves a final current near zero, whose 1 % band
 * is crossed by noise. Stop the run instead.
@@ -92,7 +92,7 @@ if i_fin_b lt 1u
 end
 
 * start of each case
-meas tran v_top avg v(VDDA) from=3.5u to=4u
+meas tran v_top avg v(VDDA) from=2u to=2.5u
 let v_half = v_top/2
 meas tran t_en when v(EN_A)=v_half rise=1
 let v_near = 0.99*v_top
@@ -101,8 +101,8 @@ meas tran t_up when v(VDDB)=v_near rise=1
 * last entry into the 1 % band before EN falls
 let band_a = abs(i(VRA) - i_fin_a) - 0.01*i_fin_a
 let band_b = abs(i(VRB) - i_fin_b) - 0.01*i_fin_b
-meas tran t_in_a when band_a=0 cross=last from=1u to=4u
-meas tran t_in_b when band_b=0 cross=last from=0 to=4u
+meas tran t_in_a when band_a=0 cross=last from=0.6u to=2.5u
+meas tran t_in_b when band_b=0 cross=last from=0 to=2.5u
 
 let t_settle_a_us = (t_in_a - t_en)*1e6
 let t_settle_b_us = (t_in_b - t_up)*1e6

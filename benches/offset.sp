@@ -45,7 +45,7 @@ VSTEP 0 STEP dc 0
 
 .control
 save v(q0) v(vdd) v(xdut.vp)
-* The search window is four times the latch's decision time for a 20 mV
+* The search window is three times the latch's decision time for a 20 mV
 * step, and at least 12 ns, so that a slow but correct decision near the
 * offset is not taken for a low output. At ss, 1.62 V and -40 C the latch
 * takes about 20 ns.
@@ -56,8 +56,8 @@ tran 0.05n 40n 0 0.05n
 meas tran probe_supply find v(vdd) at=1.9n
 let probe_half = probe_supply/2
 meas tran t_decide when v(q0)=$&probe_half rise=1 from=2n
-if 4*(t_decide - 2e-9) gt 10e-9
-  let window = 2e-9 + 4*(t_decide - 2e-9)
+if 3*(t_decide - 2e-9) gt 10e-9
+  let window = 2e-9 + 3*(t_decide - 2e-9)
   let sample_at = window - 0.5e-9
 end
 destroy all

@@ -77,7 +77,7 @@ Misses
 Every row of the specification and every goal is met at every crossing.
 
 Slow latch at ss_rclow_cold
-   At ss, 1.62 V and -40 C with low resistance, VP is 0.634 V and the lvt input pair is near its threshold, so the latch decides a 20 mV step about 28 ns after the strobe, against 4 ns to 5 ns at the other crossings. The offset bench first searched within a fixed window that ended 9.5 ns after the strobe, took the undecided latch for a low output and printed no offset there. Its window is now four times the decision time for a 20 mV step, and at least 12 ns, which gives 0.82 mV at this crossing. With the fixed window the offsets at ff_lowv_hot and fs_lowv_hot were 6.65 mV and 9.31 mV, so part of those figures was the window and not the latch. In the macro SAE is high for 50 ns before the shadow register loads, and the marginal bench, which strobes at that timing, reads every cell correctly at this crossing with 529 mV of margin.
+   At ss, 1.62 V and -40 C with low resistance, VP is 0.634 V and the lvt input pair is near its threshold, so the latch decides a 20 mV step about 28 ns after the strobe, against 4 ns to 5 ns at the other crossings. The offset bench first searched within a fixed window that ended 9.5 ns after the strobe, took the undecided latch for a low output and printed no offset there. Its window is now three times the decision time for a 20 mV step, and at least 12 ns, which gives 0.82 mV at this crossing. With the fixed window the offsets at ff_lowv_hot and fs_lowv_hot were 6.65 mV and 9.31 mV, so part of those figures was the window and not the latch. In the macro SAE is high for 50 ns before the shadow register loads, and the marginal bench, which strobes at that timing, reads every cell correctly at this crossing with 529 mV of margin.
 
 Near misses
    por_dip_pulse is 1.028 us at ss_rclow_cold, 28 ns over its goal of 1 us.

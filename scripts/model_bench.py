@@ -14,10 +14,10 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 # shipped row timing: EQ for the high phase, integration for the low phase
 HALF_PERIOD_NS = 25.0
 
-# trip search bracket and steps, about 0.2 % at the end
+# trip search bracket, two trial values a case in each run, about 0.3 % at the end
 LOW_OHM = 1e3
 HIGH_OHM = 250e3
-STEPS = 12
+STEPS = 7
 
 
 def figures(text, names):
@@ -43,16 +43,25 @@ def decision(level):
     raise ValueError(f"latch output at {level:.2f} of the supply, undecided")
 
 
-def bisect(decide, count, low=LOW_OHM, high=HIGH_OHM, steps=STEPS):
+def search(decide, count, low=LOW_OHM, high=HIGH_OHM, steps=STEPS):
+    # each step tries two values a case, a third and two thirds of the way on a log scale
     lows = [low] * count
     highs = [high] * count
     for _ in range(steps):
-        middles = [math.sqrt(a * b) for a, b in zip(lows, highs)]
-        for k, programmed in enumerate(decide(middles)):
-            if programmed:
-                lows[k] = middles[k]
+        trials = [[a * (b / a) ** (1 / 3), a * (b / a) ** (2 / 3)] for a, b in zip(lows, highs)]
+        results = decide(trials)
+        for k, ((first, second), (one, two)) in enumerate(zip(trials, results)):
+            if two and not one:
+                raise ValueError(f"case {k}: {second:.0f} Ohm reads 1 and {first:.0f} Ohm reads 0")
+            if two:
+                lows[k] = second
+            elif one:
+                lows[k], highs[k] = first, second
             else:
-                highs[k] = middles[k]
+                highs[k] = first
+    for a, b in zip(lows, highs):
+        if a == low or b == high:
+            raise ValueError("trip outside the search bracket")
     return [math.sqrt(a * b) for a, b in zip(lows, highs)]
 
 
@@ -89,17 +98,18 @@ class Simulator:
 def transistor_trips(simulator):
     runs = 0
 
-    def decide(resistances):
+    def decide(trials):
         nonlocal runs
         runs += 1
-        values = simulator.run("trip.sp", f"trip_{runs:02d}", ["q_blank", "q_programmed"],
-                               R_BLANK=f"{resistances[0]:.1f}", R_PROGRAMMED=f"{resistances[1]:.1f}")
-        return [decision(values["q_blank"]), decision(values["q_programmed"])]
+        (blank_low, blank_high), (programmed_low, programmed_high) = trials
+        names = ["level_blank_low", "level_blank_high", "level_programmed_low", "level_programmed_high"]
+        values = simulator.run("trip.sp", f"trip_{runs:02d}", names,
+                               R_BLANK_LOW=f"{blank_low:.1f}", R_BLANK_HIGH=f"{blank_high:.1f}",
+                               R_PROGRAMMED_LOW=f"{programmed_low:.1f}", R_PROGRAMMED_HIGH=f"{programmed_high:.1f}")
+        bits = [decision(values[name]) for name in names]
+        return [bits[0:2], bits[2:4]]
 
-    # the bracket must hold the trip on both columns
-    if decide([LOW_OHM, LOW_OHM]) != [True, True] or decide([HIGH_OHM, HIGH_OHM]) != [False, False]:
-        raise RuntimeError("trip outside the search bracket")
-    return bisect(decide, 2)
+    return search(decide, 2)
 
 
 def model_run(folder, parameters):

@@ -49,26 +49,37 @@ def test_decision_levels():
         model_bench.decision(0.5)
 
 
-def test_bisect_finds_two_thresholds():
-    trips = [44e3, 61e3]
-
-    def decide(resistances):
-        return [r < trip for r, trip in zip(resistances, trips)]
-
-    found = model_bench.bisect(decide, 2)
-    for value, trip in zip(found, trips):
-        assert abs(value / trip - 1) < 0.003
+def threshold(trips):
+    def decide(trials):
+        return [[r < trip for r in pair] for pair, trip in zip(trials, trips)]
+    return decide
 
 
-def test_bisect_keeps_its_sign():
-    # a decision that reads 1 above the trip drives the search to the wrong end
-    found = model_bench.bisect(lambda resistances: [r > 44e3 for r in resistances], 1)
-    assert found[0] < 1.1 * model_bench.LOW_OHM
+def test_search_finds_two_thresholds():
+    found = model_bench.search(threshold([44e3, 61e3]), 2)
+    assert abs(found[0] / 44e3 - 1) < 0.004
+    assert abs(found[1] / 61e3 - 1) < 0.004
 
 
-def test_bisect_bracket_ends():
-    found = model_bench.bisect(lambda resistances: [True for _ in resistances], 1)
-    assert abs(found[0] / model_bench.HIGH_OHM - 1) < 0.01
+def test_search_keeps_the_cases_apart():
+    found = model_bench.search(threshold([61e3, 44e3]), 2)
+    assert abs(found[0] / 61e3 - 1) < 0.004
+    assert abs(found[1] / 44e3 - 1) < 0.004
+
+
+def test_search_with_the_sign_swapped_fails():
+    # a decision that reads 1 above the trip is not a trip
+    def decide(trials):
+        return [[r > 44e3 for r in pair] for pair in trials]
+    with pytest.raises(ValueError):
+        model_bench.search(decide, 1)
+
+
+def test_search_outside_the_bracket_fails():
+    with pytest.raises(ValueError, match="bracket"):
+        model_bench.search(threshold([500e3]), 1)
+    with pytest.raises(ValueError, match="bracket"):
+        model_bench.search(threshold([500.0]), 1)
 
 
 def test_trip_error_takes_the_worse_case_in_either_order():

@@ -45,16 +45,16 @@ XC15 BL15 EN 0 column
 .save v(vdd) v(en) i(vr)
 
 .control
-tran 0.5n 2u 0 0.5n uic
-meas tran i_final avg i(vr) from=1.6u to=2u
+tran 0.5n 1.3u 0 0.5n uic
+meas tran i_final avg i(vr) from=1.1u to=1.3u
 if abs(i_final) lt 1u
   echo "Error: sense core current $&i_final A, the bias did not start"
 end
-meas tran v_top avg v(vdd) from=1.6u to=2u
+meas tran v_top avg v(vdd) from=1.1u to=1.3u
 let v_half = v_top/2
 meas tran t_en when v(en)=v_half rise=1
 let band = abs(i(vr) - i_final) - 0.01*abs(i_final)
-meas tran t_in when band=0 cross=last from=0.2u to=2u
+meas tran t_in when band=0 cross=last from=0.2u to=1.3u
 let t_bias_us = (t_in - t_en)*1e6
 echo "t_bias_us = $&t_bias_us"
 .endc

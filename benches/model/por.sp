@@ -24,7 +24,7 @@ BFAST ABOVE_FAST 0 v=v(POR_FAST)-0.5*v(VFAST)
 .save v(vslow) v(vfast) v(above_slow) v(above_fast)
 
 .control
-tran 100n 1.2m 0 100n
+tran 250n 1.2m 0 250n
 meas tran trip_v find v(vslow) when v(above_slow)=0 rise=1 from=0.3m to=1.2m
 set trip = $&trip_v
 

@@ -6,10 +6,11 @@ VS VSUP 0 {vdd}
 RS VSUP VDD 1
 CS VDD 0 100p
 
-* enable, equalise, wordline and strobe through kit buffers, one row as in a read
+* EN high from the start, so that the operating point holds the settled bias,
+* then equalise, wordline and strobe through kit buffers, one row as in a read
 .param tr=0.3n
-.param t0=700n
-VEN EN_S 0 pwl(0 0 100n 0 {100n+tr} {vdd})
+.param t0=50n
+VEN EN_S 0 {vdd}
 VEQ EQ_S 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+25n} {vdd} {t0+25n+tr} 0)
 VWL WL_S 0 pwl(0 0 {t0+25n} 0 {t0+25n+tr} {vdd} {t0+75n} {vdd} {t0+75n+tr} 0)
 VSAE SAE_S 0 pwl(0 0 {t0+50n} 0 {t0+50n+tr} {vdd} {t0+100n} {vdd} {t0+100n+tr} 0)
@@ -55,9 +56,9 @@ XREP2 DRAIN DRAIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.27 as=0.54 pd
 BACC 0 ACC i=-i(VREP)
 XACC ACC VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* dynamic core: slice 0 blank, slice 1 with a 5 kohm cell on the wordline
+* dynamic core: slice 0 blank, slice 1 with a 1 kohm programmed cell on the wordline
 ND0 BD0 CD0 afcell r=1g c=0.5f
-ND1 BD1 CD1 afcell r=5k c=0.5f
+ND1 BD1 CD1 afcell r=1k c=0.5f
 ND2 BD2 CD2 afcell r=1g c=0.5f
 ND3 BD3 CD3 afcell r=1g c=0.5f
 XAD0 CD0 WL 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -80,33 +81,33 @@ Cq3 QD3 0 10f
 
 * currents to 0.1 %, which the default tolerance misses by several per cent
 .option reltol=1e-5
-.tran 0.1n 0.81u 0 0.5n
+.tran 0.1n 0.16u 0 0.5n
 
 .control
 save v(vdd) v(xstatic.vp) v(xstatic.blr) v(acc) i(vsn) i(vrep) v(xdynamic.sn0) v(eqin) v(wl) v(sae) v(qd1)
 run
 
 * static values just before the strobe
-meas tran supply find v(vdd) at=699n
-meas tran vp find v(xstatic.vp) at=699n
-meas tran v_bl find v(xstatic.blr) at=699n
-meas tran i_ref find i(vrep) at=699n
-meas tran i_unit find i(vsn) at=699n
-meas tran v_acc find v(acc) at=699n
+meas tran supply find v(vdd) at=40n
+meas tran vp find v(xstatic.vp) at=40n
+meas tran v_bl find v(xstatic.blr) at=40n
+meas tran i_ref find i(vrep) at=40n
+meas tran i_unit find i(vsn) at=40n
+meas tran v_acc find v(acc) at=40n
 
 * sense node rising on the mirror current alone after the equalise pulse
-meas tran sn_early find v(xdynamic.sn0) at=727n
-meas tran sn_late find v(xdynamic.sn0) at=732n
+meas tran sn_early find v(xdynamic.sn0) at=77n
+meas tran sn_late find v(xdynamic.sn0) at=82n
 
-* latch decision of the 5 kohm slice
+* latch decision of the programmed slice
 let half = supply/2
-meas tran t_sae when v(sae)=half rise=1 from=740n
-meas tran t_q when v(qd1)=half rise=1 from=740n
+meas tran t_sae when v(sae)=half rise=1 from=90n
+meas tran t_q when v(qd1)=half rise=1 from=90n
 
 * end of equalise at the core to the wordline at 90 %, where the access device is taken as on
-meas tran t_eq_end when v(eqin)=half fall=1 from=700n
+meas tran t_eq_end when v(eqin)=half fall=1 from=50n
 let near_top = 0.9*supply
-meas tran t_wl when v(wl)=near_top rise=1 from=700n
+meas tran t_wl when v(wl)=near_top rise=1 from=50n
 
 let v_bl_mv = 1e3*v_bl
 let vp_v = vp

@@ -38,10 +38,11 @@ VS VSUP 0 {vdd}
 RS VSUP VDD 1
 CS VDD 0 100p
 
-* EN at 100 ns, twelve clocks of bias wait, then two rows of two clocks at 20 MHz
+* EN high from the start, so the operating point holds a settled bias as after
+* the twelve clocks of bias wait, then two rows of two clocks at 20 MHz
 .param tr=0.3n
-.param t0=700n
-VEN EN_S 0 pwl(0 0 100n 0 {100n+tr} {vdd})
+.param t0=50n
+VEN EN_S 0 {vdd}
 VEQ EQ_S 0 pwl(0 0
 + {t0} 0 {t0+tr} {vdd} {t0+25n} {vdd} {t0+25n+tr} 0
 + {t0+100n} 0 {t0+100n+tr} {vdd} {t0+125n} {vdd} {t0+125n+tr} 0)
@@ -66,10 +67,10 @@ CWA WLA 0 25f
 CWB WLB 0 25f
 
 * columns 0 and 2 read after a blank cell, 1 and 3 after a programmed cell
-XC0 BL0 WLA WLB 0 column ra=1g rb=@R_BLANK@
-XC1 BL1 WLA WLB 0 column ra=150 rb=@R_PROGRAMMED@
-XC2 BL2 WLA WLB 0 column ra=1g rb=@R_BLANK@
-XC3 BL3 WLA WLB 0 column ra=150 rb=@R_PROGRAMMED@
+XC0 BL0 WLA WLB 0 column ra=1g rb=@R_BLANK_LOW@
+XC1 BL1 WLA WLB 0 column ra=150 rb=@R_PROGRAMMED_LOW@
+XC2 BL2 WLA WLB 0 column ra=1g rb=@R_BLANK_HIGH@
+XC3 BL3 WLA WLB 0 column ra=150 rb=@R_PROGRAMMED_HIGH@
 XBIAS EN VCLAMP VDD 0 bias
 CwCL VCLAMP 0 40f
 XDUT BL0 BL1 BL2 BL3 VCLAMP EN EQ SAE Q0 Q1 Q2 Q3 VDD 0 sense_core
@@ -83,26 +84,31 @@ Cq2 Q2 0 10f
 Cq3 Q3 0 10f
 
 .option reltol=1e-4
-.tran 0.1n 0.9u 0 0.5n
+.tran 0.1n 0.25u 0 0.5n
 
 .control
-save v(vdd) v(q0) v(q1) v(xdut.vp) v(xdut.sn0) v(xdut.sn1)
+save v(vdd) v(q0) v(q1) v(q2) v(q3) v(xdut.vp)
 run
 
+* a bias that did not start leaves VP at VDD
+meas tran supply find v(vdd) at=249.5n
+meas tran vp find v(xdut.vp) at=40n
+if vp gt 0.95*supply
+  echo "Error: VP at $&vp V, the bias did not start"
+end
+
 * latch outputs just before the load edge, high for a cell under the trip
-meas tran supply find v(vdd) at=899.5n
-meas tran q_blank find v(q0) at=899.5n
-meas tran q_programmed find v(q1) at=899.5n
-meas tran dv_blank find v(xdut.sn0) at=850n
-meas tran dv_programmed find v(xdut.sn1) at=850n
-meas tran vp find v(xdut.vp) at=850n
-let low_blank = q_blank/supply
-let low_programmed = q_programmed/supply
-let swing_blank_mv = 1e3*(dv_blank - vp)
-let swing_programmed_mv = 1e3*(dv_programmed - vp)
-echo "q_blank = $&low_blank"
-echo "q_programmed = $&low_programmed"
-echo "swing_blank_mv = $&swing_blank_mv"
-echo "swing_programmed_mv = $&swing_programmed_mv"
+meas tran latch0 find v(q0) at=249.5n
+meas tran latch1 find v(q1) at=249.5n
+meas tran latch2 find v(q2) at=249.5n
+meas tran latch3 find v(q3) at=249.5n
+let level_blank_low = latch0/supply
+let level_programmed_low = latch1/supply
+let level_blank_high = latch2/supply
+let level_programmed_high = latch3/supply
+echo "level_blank_low = $&level_blank_low"
+echo "level_programmed_low = $&level_programmed_low"
+echo "level_blank_high = $&level_blank_high"
+echo "level_programmed_high = $&level_programmed_high"
 .endc
 .end

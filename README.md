@@ -97,9 +97,9 @@ Two commands set up and check the macro on a fresh machine that has the PDK and 
 | command | what it does |
 |---|---|
 | `make` | builds the antifuse model, the co-simulated sequencer and the sense core's GDS, then simulates the whole macro's wake-up at the typical corner and prints its figures |
-| `make test` | runs the measurement scripts' tests, then `signoff run signoff/sense_core.toml` (DRC, LVS and the marginal read of the extracted core) and `signoff run signoff/gibor.toml` over every corner, mismatch sample and planted fault |
+| `make test` | runs the measurement scripts' tests, then `signoff run signoff/sense_core.toml` (DRC, LVS and the marginal read of the extracted core) and `signoff run signoff/gibor.toml` over every corner, mismatch sample and planted fault, with the model bench, the logic testbench, the reset test and the OpenROAD flow |
 
-The project needs ngspice 45 with its d_cosim code model, OpenVAF, Verilator, Icarus Verilog, Python 3 with pytest and the klayout module, Magic and Netgen (which `signoff` runs for DRC and LVS), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff` judges every row of the specification and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. While rows stay open the verdict is `SIGNOFF OPEN`, and the open rows with their reasons are listed in `signoff/pending`.
+The project needs ngspice 45 with its d_cosim code model, OpenVAF, Verilator, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with pytest, matplotlib and the klayout module, Magic and Netgen (which `signoff` runs for DRC and LVS), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff` judges every row of the specification and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. While rows stay open the verdict is `SIGNOFF OPEN`, and the open rows with their reasons are listed in `signoff/pending`.
 
 ## Files
 
@@ -109,10 +109,14 @@ The project needs ngspice 45 with its d_cosim code model, OpenVAF, Verilator, Ic
 | `spice/` | one block a file: `af_array`, `wl_driver`, `bias`, `por`, `sense_core`, and the top `gibor_analog` |
 | `rtl/gibor_seq.sv` | sequencer and 256-bit shadow register |
 | `rtl/gibor_cosim.sv` | wrapper for ngspice's d_cosim, with a 9-bit error count against the expected pattern |
-| `benches/` | ngspice testbenches, one for each figure of the specification |
+| `rtl/gibor_model.sv` | real-number model of the macro around the sequencer |
+| `rtl/tb/` | logic testbench around the model, reset test, and the model's run for the model bench |
+| `flow/gibor_seq/` | configuration, constraints and gate-level activity testbench of the sequencer's OpenROAD flow |
+| `benches/` | ngspice testbenches, one for each figure of the specification, and in `benches/model/` the decks of the model bench |
+| `scripts/` | the model bench, the flow script, the datasheet's plots, the array netlist and the test patterns |
 | `layout/` | `sense_core.py`, the klayout.db script that draws the sense core, and `render.py`, which draws `doc/sense_core.png` from the built GDS |
 | `signoff/` | sign-off configurations of the macro (`gibor.toml`) and of the drawn sense core (`sense_core.toml`), the locked limits and the pending list |
 | `crossings/` | configuration of six corner crossings that `make crossings` runs outside CI |
-| `mk/` | make fragments for the co-simulated sequencer, the logic testbench, the layout and the crossings |
+| `mk/` | make fragments for the co-simulated sequencer, the logic testbench and reset test, the layout, the crossings, the flow and the datasheet's plots |
 | `tests/` | pytest tests, test patterns (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review table, design failures, crossing results and the drawn core's picture |
+| `doc/` | datasheet with its plots, design review table, design failures, crossing results and the drawn core's picture |
