@@ -42,7 +42,7 @@ The target fails when any run ends with a non-zero status (an ngspice error or a
 Results
 -------
 
-The figures come from ``make crossings`` run on 2026-12-23 from 04:41 to 04:52 UTC on commit 070a119, with the sense core extracted and the other blocks on their schematics. The target took 11 minutes and ended with ``crossings: failed runs: offset.ss_rclow_cold``. Each is copied from ``build/crossings/all.log``, except the offset row, which comes from six runs of the offset bench alone (``signoff sim crossings/gibor.toml offset --corner NAME --samples 0 -j 1``) made on 2026-12-23 after the bench's search window was made to follow the latch's decision time. The figures line of the marginal bench is cut short by ``signoff sim``, so its three figures are read from its row lines. To update the page, rerun the target and copy the figures into the table. Bold marks a run that gave no figure.
+The figures come from ``make crossings`` run on 2026-12-23 from 04:41 to 04:52 UTC on commit 070a119, with the sense core extracted and the other blocks on their schematics. The target took 11 minutes and ended with ``crossings: failed runs: offset.ss_rclow_cold``. Each is copied from ``build/crossings/all.log``, except the offset row, which comes from six runs of the offset bench alone (``signoff sim crossings/gibor.toml offset --corner NAME --samples 0 -j 1``) made on 2026-12-23 on commit ae12e5e, whose offset bench sets its search window from the latch's decision time. The figures line of the marginal bench is cut short by ``signoff sim``, so its three figures are read from its row lines. To update the page, rerun the target and copy the figures into the table.
 
 ============================== =============== =========== ============= ============== ============= ============= ===========
 Figure                         Limit           ff_lowv_hot ss_highv_cold ss_rclow_cold  ff_rchigh_hot sf_highv_cold fs_lowv_hot
@@ -62,14 +62,14 @@ bias_start.v_ds_clamp_mv (mV)                  694         838           472    
 marginal.read_errors           0               0           0             0              0             0             0
 marginal.margin_mv (mV)        at least 300    616         796           529            593           811           569
 marginal.i_column_peak_ua (uA) at most 20      11.19       12.52         10.36          12.49         12.54         10.90
-offset.offset_mv (mV)          none            4.30        4.29          0.82 [3]_      9.53          4.42          4.30
+offset.offset_mv (mV)          none            4.43        4.29          0.88 [3]_      9.53          4.42          4.52
 ============================== =============== =========== ============= ============== ============= ============= ===========
 
 .. [1] A project goal, held by the stretch row por_dip_pulse.
 .. [2] The specification's row bias_start. The project's goal is 0.4 us.
 .. [3] The latch decides about 28 ns after the strobe here. See below.
 
-t_settle_a_us is the settling after EN rises with the supply up, t_settle_b_us the settling on a supply ramp with EN tied high, and t_settle_us the larger of the two. i_ref_ua is the reference current, i_bias_ua the bias block's own supply current with EN high. v_vp_a is the mirror gate VP of the first sense core, v_bl_mv the level of its reference bitline and v_ds_clamp_mv the drop across the reference clamp. The offset of one unmismatched slice is the drawn latch's own systematic offset, 0.8 mV to 9.5 mV.
+t_settle_a_us is the settling after EN rises with the supply up, t_settle_b_us the settling on a supply ramp with EN tied high, and t_settle_us the larger of the two. i_ref_ua is the reference current, i_bias_ua the bias block's own supply current with EN high. v_vp_a is the mirror gate VP of the first sense core, v_bl_mv the level of its reference bitline and v_ds_clamp_mv the drop across the reference clamp. The offset of one unmismatched slice is the drawn latch's own systematic offset, 0.9 mV to 9.5 mV.
 
 Misses
 ------
@@ -77,7 +77,7 @@ Misses
 Every row of the specification and every goal is met at every crossing.
 
 Slow latch at ss_rclow_cold
-   At ss, 1.62 V and -40 C with low resistance, VP is 0.634 V and the lvt input pair is near its threshold, so the latch decides a 20 mV step about 28 ns after the strobe, against 4 ns to 5 ns at the other crossings. The offset bench first searched within a fixed window that ended 9.5 ns after the strobe, took the undecided latch for a low output and printed no offset there. Its window is now three times the decision time for a 20 mV step, and at least 12 ns, which gives 0.82 mV at this crossing. With the fixed window the offsets at ff_lowv_hot and fs_lowv_hot were 6.65 mV and 9.31 mV, so part of those figures was the window and not the latch. In the macro SAE is high for 50 ns before the shadow register loads, and the marginal bench, which strobes at that timing, reads every cell correctly at this crossing with 529 mV of margin.
+   At ss, 1.62 V and -40 C with low resistance, VP is 0.634 V and the lvt input pair is near its threshold, so the latch decides a 20 mV step about 28 ns after the strobe, against 3 ns to 5 ns at the other crossings. The offset bench first searched within a fixed window that ended 9.5 ns after the strobe, took the undecided latch for a low output and printed no offset there. Its window is now three times the decision time for a 20 mV step, and at least 12 ns, which gives 0.88 mV at this crossing. With the fixed window the offsets at ff_lowv_hot and fs_lowv_hot were 6.65 mV and 9.31 mV, so part of those figures was the window and not the latch. In the macro SAE is high for 50 ns before the shadow register loads, and the marginal bench, which strobes at that timing, reads every cell correctly at this crossing with 529 mV of margin.
 
 Near misses
    por_dip_pulse is 1.028 us at ss_rclow_cold, 28 ns over its goal of 1 us.

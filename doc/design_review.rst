@@ -65,8 +65,8 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R11
      - The rows, the faults and the drawn core's own configuration bring CI to 25 to 30 minutes.
      - moderate
-     - Faults are aimed at por_fast, bias_start, the model and the logic testbench, never at wakeup or marginal.
-     - CI wall time, read at each landing.
+     - Faults are aimed at por_fast, bias_start, the model and the logic testbench, never at wakeup or marginal. The model bench starts its decks from a settled operating point and searches the trip with two trial cells a case in each run, about 65 s a corner.
+     - CI wall time, read at each landing: 17.5 minutes on commit ae12e5e, with the model bench, its layout fault and the logic flow.
    * - R12
      - At ss_cold the reference current falls to 2.7 uA, under the plan's floor of 3 uA.
      - moderate
@@ -130,7 +130,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R22
      - wake_time and wake_time_stretch read the same figure, so a second timing would leave sense_margin testing the other one.
      - serious
-     - One timing ships, rows of two clocks, and every binding row is judged at it. The one-clock attempt comes after the model, flow and datasheet.
+     - One timing ships, rows of two clocks, and every binding row is judged at it. The one attempt at rows of one clock, made after the model, flow and datasheet, missed at the slow crossing (``doc/failures.rst``), so nothing moved to it.
      - wakeup, marginal and bias_start at the shipped timing.
    * - R23
      - Once the core is drawn, a fault patched into ``spice/sense_core.spice`` moves nothing, a resistor strap passes LVS, and a bench under a layout fault can probe only labelled nets.

@@ -57,7 +57,7 @@ The logic testbench (`rtl/tb/gibor_seq_tb.sv`, `make seq-bench`) runs around the
 
 The sense core is drawn (`layout/sense_core.py`) and every bench that contains it simulates its extraction, with the wire capacitance that Magic finds. The bias, POR, wordline drivers and array are simulated from their schematics, with junction areas and estimated wire loads. The view column says which of the two a figure rests on: "extracted core" where the bench contains the drawn sense core, "schematic" where it contains none.
 
-Every figure below is from one clean-clone run of `.ci/run` (`signoff run signoff/sense_core.toml`, then `signoff run signoff/gibor.toml`) on commit 4a5006f, which took 13.9 minutes on eight cores. The area and the DRC and LVS results of the drawn core below come from the same run. Each row gives the worst value over the corners or mismatch samples that the row names.
+Every figure below is from one clean-clone run of `.ci/run` (`signoff run signoff/sense_core.toml`, then `signoff run signoff/gibor.toml`) on commit ae12e5e, which took 17.5 minutes on eight cores and ended with `SIGNOFF PASS` for both configurations. The area and the DRC and LVS results of the drawn core below come from the same run. Each row gives the worst value over the corners or mismatch samples that the row names. The datasheet (`doc/datasheet.rst`) gives the ranges, the model's parameters at each corner and the plots.
 
 | row | bench | limit | worst | where | view | status |
 |---|---|---|---|---|---|---|
@@ -67,8 +67,8 @@ Every figure below is from one clean-clone run of `.ci/run` (`signoff run signof
 | wake_time | wakeup | at most 3 us | 2.40 us | ss_cold (2.398 us at every corner) | extracted core | met |
 | wake_time_stretch | wakeup | at most 1.5 us | 2.40 us | ss_cold | extracted core | missed, stretch |
 | wake_current | wakeup | at most 400 uA | 264 uA | tt | extracted core | met |
-| offset_sigma | offset | at most 5 mV | 3.81 mV | tt, 30 samples | extracted core | met |
-| offset_sigma_stretch | offset | at most 3 mV | 3.81 mV | tt, 30 samples | extracted core | missed, stretch |
+| offset_sigma | offset | at most 5 mV | 3.79 mV | tt, 30 samples | extracted core | met |
+| offset_sigma_stretch | offset | at most 3 mV | 3.79 mV | tt, 30 samples | extracted core | missed, stretch |
 | marginal_read | marginal | 0 bits | 0 bits | five corners, 20 samples each | extracted core | met |
 | sense_margin (project row) | marginal | at least 300 mV | 544 mV | sf_hot, sample 10 | extracted core | met |
 | column_current (project row) | marginal | at most 20 uA | 16.6 uA | ff_hot, sample 4 | extracted core | met |
@@ -76,11 +76,19 @@ Every figure below is from one clean-clone run of `.ci/run` (`signoff run signof
 | por_trip | por_slow | 1.2 V to 1.55 V | 1.365 V to 1.378 V | fs_cold, ff_hot | schematic | met |
 | por_pulse | por_fast | at least 1 us | 2.01 us | ff_hot | schematic | met |
 | por_dip_pulse (goal) | por_fast | at least 1 us | 1.64 us | fs_cold | schematic | met |
-| bias_start | bias_start | at most 1 us, goal 0.4 us | 0.213 us | ss_cold | extracted core | met |
+| bias_start | bias_start | at most 1 us, goal 0.4 us | 0.204 us | ss_cold | extracted core | met |
 | pd_current | pd_current | at most 2 uA | 0.530 uA | ff_hot | extracted core | met |
 | pd_por_current | pd_current | at most 1 uA | 0.485 uA | ff_hot | schematic | met |
-| seq_bench | seq_bench | 0 failures | 0 | logic simulation | logic | met |
-| model_agreement, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations, seq_derate | | | | | | not built yet, listed in `signoff/pending` |
+| model_agreement | model | at most 10 % | 5.5 % | fs_cold | model against extracted core | met |
+| model_trip_kohm (project row) | model | 30 kOhm to 80 kOhm | 41.5 kOhm to 51.0 kOhm | ff_hot, ss_cold | model | met |
+| seq_bench | seq_bench | 0 failures | 0 | logic simulation around the model | logic | met |
+| seq_reset | seq_reset | 0 unknown outputs | 0 | Icarus | logic | met |
+| seq_setup_slack | seq_flow | at least 0 ns | 2.168 ns | slow Liberty | routed logic | met |
+| seq_hold_slack | seq_flow | at least 0 ns | 0.129 ns | fast Liberty | routed logic | met |
+| seq_route_violations | seq_flow | 0 | 0 | detailed route | routed logic | met |
+| seq_derate | seq_flow | at least 5 % | 5 % | both Liberty corners | routed logic | met |
+
+Every planted fault is caught in the same run: the POR's swapped RC (por_pulse), the reference resistor's misplaced jumper in the layout script (model_trip_kohm, 24.8 kOhm to 27.1 kOhm at four corners, while ss_cold stays at 30.6 kOhm), the dropped PD rule of the power-on wait (seq_bench) and, in the sense core's configuration, the open mirror gate (LVS).
 
 The drawn sense core passes DRC in the kit's KLayout deck and Magic's full rules, and its LVS matches 150 devices and 14 ports. It measures 108 um by 81.3 um (8778 um2), with 962 fF of extracted wiring. Its four slices stand at a 27 um pitch below a common-centroid row of the mirror master and its four slice units (two fingers each, dummies at both ends), with the clamps in one row and the reference clamp in the middle, and each latch is drawn as two mirrored halves.
 
@@ -88,7 +96,7 @@ The drawn sense core passes DRC in the kit's KLayout deck and Magic's full rules
 
 `doc/sense_core.png` is drawn from `build/gds/sense_core.gds` by `layout/render.py` (`make render`).
 
-The wake-up current is that of the analog blocks and array on transistors. The sequencer runs in Verilator and draws nothing in these runs, and its own current from the routed netlist is not estimated yet. ngspice drops the temperature coefficient of res_xhigh_po, so the POR pulse and current at 85 C are as simulated, and in silicon the pulse is about 13 % shorter and the detector current about 15 % higher there. The offset bench gives the spread of the latch's offset. The drawn latch also has a systematic offset, 4.4 mV to 9.4 mV for an unmismatched slice at the crossings of `doc/crossings.rst`, which the sigma row leaves out. At ss_cold the latch's output rises 15 ns to 16 ns after SAE for 10 mV to 30 mV at its input (from the offset deck of commit 52f60c4 run for 60 ns at fixed steps), and about 21 ns at the ss crossing with low resistance (on the schematic, during `make crossings`). That is inside the 50 ns before the shadow register loads, but past the offset bench's 9.5 ns window, so that bench gives a figure at tt, where its row is judged, and not at ss_cold. Six corner crossings outside the specification's corners are in `doc/crossings.rst`.
+The wake-up current is that of the analog blocks and array on transistors, since the sequencer runs in Verilator and draws nothing in these runs. The routed sequencer draws 36.9 uA while reading and 0.29 uA when idle at 20 MHz (seq_flow, typical Liberty), so the whole macro takes about 301 uA during a wake-up at tt, as an estimate. ngspice drops the temperature coefficient of res_xhigh_po, so the POR pulse and current at 85 C are as simulated, and in silicon the pulse is about 13 % shorter and the detector current about 15 % higher there. The offset bench gives the spread of the latch's offset. The drawn latch also has a systematic offset, 0.9 mV to 9.5 mV for an unmismatched slice at the crossings of `doc/crossings.rst`, which the sigma row leaves out. The latch decides within 2.5 ns at tt and 13.6 ns at ss_cold for a programmed cell (model bench), and a 20 mV step in about 28 ns at the ss crossing with low resistance, inside the 50 ns before the shadow register loads. The offset bench therefore searches within three times the latch's decision time for a 20 mV step, and at least 12 ns. Six corner crossings outside the specification's corners are in `doc/crossings.rst`.
 
 ## Use
 
