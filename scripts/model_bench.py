@@ -11,9 +11,6 @@ DECKS = ROOT / "benches" / "model"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
-# shipped row timing: EQ for the high phase, integration for the low phase
-HALF_PERIOD_NS = 25.0
-
 # trip search bracket, two trial values a case in each run, about 0.3 % at the end
 LOW_OHM = 1e3
 HIGH_OHM = 250e3

@@ -28,7 +28,7 @@ CWL WL 0 25f
 XBIAS EN VCLAMP VDD 0 bias
 CwCL VCLAMP 0 40f
 
-* static core: blank columns, slice 0 held at SN = VP
+* static core: blank columns, EQ and SAE held low by a kit buffer, slice 0 held at SN = VP
 .model afcell antifuse
 NS0 BS0 CS0 afcell r=1g c=0.5f
 NS1 BS1 CS1 afcell r=1g c=0.5f
@@ -42,7 +42,16 @@ CBS0 BS0 0 15f
 CBS1 BS1 0 15f
 CBS2 BS2 0 15f
 CBS3 BS3 0 15f
-XSTATIC BS0 BS1 BS2 BS3 VCLAMP EN 0 0 QS0 QS1 QS2 QS3 VDD 0 sense_core
+XBLOW 0 0 0 VDD VDD LOW sky130_fd_sc_hd__buf_2
+XSTATIC BS0 BS1 BS2 BS3 VCLAMP EN LOW LOW QS0 QS1 QS2 QS3 VDD 0 sense_core
+XLS0 QS0 0 0 VDD VDD LS0 sky130_fd_sc_hd__buf_2
+XLS1 QS1 0 0 VDD VDD LS1 sky130_fd_sc_hd__buf_2
+XLS2 QS2 0 0 VDD VDD LS2 sky130_fd_sc_hd__buf_2
+XLS3 QS3 0 0 VDD VDD LS3 sky130_fd_sc_hd__buf_2
+CqS0 QS0 0 10f
+CqS1 QS1 0 10f
+CqS2 QS2 0 10f
+CqS3 QS3 0 10f
 ESN SNF 0 xstatic.vp 0 1
 VSN SNF xstatic.sn0 0
 
