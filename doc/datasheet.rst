@@ -17,7 +17,7 @@ model     the real-number model ``rtl/gibor_model.sv`` at the block parameters o
 logic     the sequencer in Icarus Verilog, or its routed netlist from the OpenROAD flow
 ========= =======================================================================================================================================================
 
-Unless a row says otherwise, the figures are from the clean-clone run of ``.ci/run`` on commit ae12e5e, which took 17.5 minutes on eight cores. A range gives the least and the greatest value over the corners (tt, ss_cold, ff_hot, sf_hot, fs_cold) or the mismatch samples that the row names.
+Unless a row says otherwise, the figures are from the clean-clone run of ``.ci/run`` on commit e54737e, which took 18.5 minutes on eight cores. A range gives the least and the greatest value over the corners (tt, ss_cold, ff_hot, sf_hot, fs_cold) or the mismatch samples that the row names.
 
 Ports
 -----
@@ -111,7 +111,7 @@ R_ACC (Ohm)     1013   1045    959    1235   787
 C_SN (fF)       84.9   83.1    87.5   83.5   85.3
 T_WORDLINE (ns) 3.18   1.97    2.20   4.79   2.13
 T_LATCH (ns)    2.54   13.60   1.62   5.59   1.44
-T_BIAS (us)     0.157  0.224   0.118  0.156  0.151
+T_BIAS (us)     0.158  0.237   0.118  0.157  0.160
 V_POR (V)       1.372  1.368   1.378  1.374  1.364
 T_POR (us)      2.77   3.62    2.12   3.17   2.60
 =============== ====== ======= ====== ====== =======
@@ -132,7 +132,7 @@ model wake-up time (us)                        2.398 2.398   2.398  2.398  2.398
 Logic
 -----
 
-The sequencer is taken through the PDK's stock OpenROAD flow with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) sky130_fd_sc_hd Liberty, a 20 MHz clock and a 5 % derate (``make seq-flow``). EQ, WL_SEL and SAE must reach their ports within 5 ns of the clock edge that launches them, and SA_Q is taken to arrive 30 ns after the edge that raises SAE, which covers the latch's slowest decision at the specification's corners (13.6 ns at ss_cold).
+The sequencer is taken through the PDK's stock OpenROAD flow with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) sky130_fd_sc_hd Liberty, a 20 MHz clock and a 5 % derate (``make seq-flow``). EQ, WL_SEL and SAE must reach their ports within 5 ns of the clock edge that launches them, and SA_Q is taken to arrive 30 ns after the edge that raises SAE. That covers the latch's decision for a programmed cell at the specification's corners (13.6 ns at ss_cold, model bench) and about 28 ns for a 20 mV step at the slowest crossing (``doc/crossings.rst``). These two budgets are set in the constraints, and no bench prints them as a figure.
 
 =============================================== ======== ===================================
 Figure                                          Value    Source
@@ -150,7 +150,7 @@ outputs unknown after POR                       0        seq_reset, Icarus
 Plots
 -----
 
-The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the clean-clone run of ``.ci/run`` on commit ae12e5e, which took 17.5 minutes on eight cores.
+The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the clean-clone run of ``.ci/run`` on commit e54737e, which took 18.5 minutes on eight cores.
 
 .. figure:: plots/wakeup.png
 

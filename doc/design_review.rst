@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
      - The rows, the faults and the drawn core's own configuration bring CI to 25 to 30 minutes.
      - moderate
      - Faults are aimed at por_fast, bias_start, the model and the logic testbench, never at wakeup or marginal. The model bench starts its decks from a settled operating point and searches the trip with two trial cells a case in each run, about 65 s a corner.
-     - CI wall time, read at each landing: 17.5 minutes on commit ae12e5e, with the model bench, its layout fault and the logic flow.
+     - CI wall time, read at each landing: 18.5 minutes on commit e54737e, with the model bench, its layout fault and the logic flow.
    * - R12
      - At ss_cold the reference current falls to 2.7 uA, under the plan's floor of 3 uA.
      - moderate

@@ -80,7 +80,7 @@ Unequal sense-node wiring
    The common-centroid mirror row spreads each unit's fingers along the whole row, so the first drawing gave the four SN nets 21 fF to 31 fF of wire. With the smaller input pair that is a spread of about 10 % in the integration rate between slices. The mirror row was re-centred between the outer slices, two SN tracks were moved to a free track of the clamp row, and the short ones were extended, so the four now carry 24.9 fF to 25.0 fF. An SN column placed 0.7 um from a VP pin column added 0.46 fF to VP, and SN tracks beside a neighbouring bitline added 0.15 fF to it, so both were moved apart.
 
 Trip resistance of the model against the transistors
-   The model's first read equation, the static balance V_BL / (MIRROR_RATIO * I_REF) - R_ACC, gave 50.9 kOhm at tt, where the extracted slice tripped at 44.7 kOhm, about 14 % apart against the 10 % row (``signoff sim`` runs of the first model bench, before commit 4d11f36). The sense node integrates the mirror current from the end of EQ, but the cell current only flows once the slow wordline has turned the access device on, and for that gap the bitline has no sink, so SN rises by about 80 mV before the cell current starts. The model now takes the cell current from a wordline delay T_WORDLINE after the end of EQ. Taken at the wordline's half-supply point (0.5 ns to 2.3 ns), the error was 7.7 % to 11.0 % over the five corners, with tt (10.6 %) and fs_cold (11.0 %) over the row. Taken where the wordline reaches 90 % of VDD (2.0 ns to 4.8 ns), where the access device is fully on, the error was 1.0 % to 5.6 % in the same runs, and it is 1.2 % to 5.5 % in the clean-clone run of commit ae12e5e. The 90 % point was chosen after both results were seen. The integral of a 47 kOhm cell's current gives an effective delay of only 1.3 ns to 1.8 ns at tt, so the 90 % point also absorbs about 2 ns of other start-of-integration effects that the model leaves out: the charge that the equalise switches inject as they open, and VEQ sitting about 26 mV under VP. A 1 pF capacitor on VP, tried on a copy of the trip deck, lowered the trip further, so the dip of VP during EQ is not the cause. Removing the gap in the circuit, by switching the balance load off together with the access device's turn-on, would bring the transistor trip back towards the static balance, at the price of a change to the drawn core.
+   The model's first read equation, the static balance V_BL / (MIRROR_RATIO * I_REF) - R_ACC, gave 50.9 kOhm at tt, where the extracted slice tripped at 44.7 kOhm, about 14 % apart against the 10 % row (``signoff sim`` runs of the first model bench, before commit 4d11f36). The sense node integrates the mirror current from the end of EQ, but the cell current only flows once the slow wordline has turned the access device on, and for that gap the bitline has no sink, so SN rises by about 80 mV before the cell current starts. The model now takes the cell current from a wordline delay T_WORDLINE after the end of EQ. Taken at the wordline's half-supply point (0.5 ns to 2.3 ns), the error was 7.7 % to 11.0 % over the five corners, with tt (10.6 %) and fs_cold (11.0 %) over the row. Taken where the wordline reaches 90 % of VDD (2.0 ns to 4.8 ns), where the access device is fully on, the error was 1.0 % to 5.6 % in the same runs, and it is 1.2 % to 5.5 % in the clean-clone run of commit e54737e. The 90 % point was chosen after both results were seen. The integral of a 47 kOhm cell's current gives an effective delay of only 1.3 ns to 1.8 ns at tt, so the 90 % point also absorbs about 2 ns of other start-of-integration effects that the model leaves out: the charge that the equalise switches inject as they open, and VEQ sitting about 26 mV under VP. A 1 pF capacitor on VP, tried on a copy of the trip deck, lowered the trip further, so the dip of VP during EQ is not the cause. Removing the gap in the circuit, by switching the balance load off together with the access device's turn-on, would bring the transistor trip back towards the static balance, at the price of a change to the drawn core.
 
 Logic current while reading and when idle
    The first routed sequencer drew 64.6 uA while reading and 4.95 uA when idle at 20 MHz (``scripts/seq_flow.py``, typical Liberty, gate-level activity), against a budget of about 15 uA and well under 1 uA. Four synchroniser flops and three root clock buffers ran on the free clock, the power-on wait counter was clocked through every read, and each of 16 wordline flops and 17 clock gates saw every edge. CLK now drives a single clock gate, the synchronisers, EN and READY share a gate that opens only while they have work, the wait counter has its own gate, one step counter replaces the state, bias and row registers, the wordline selects are decoded from eight flops, and the row gates hang off a gate opened by SAE. The flow gives 36.9 uA while reading and 0.29 uA when idle. The shadow flops, the logic and the port buffers, about 13 uA together, do not depend on the clock tree, so the 15 uA budget is out of reach with this data path. The wake-up current stays inside the 400 uA limit with the logic added.

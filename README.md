@@ -57,7 +57,7 @@ The logic testbench (`rtl/tb/gibor_seq_tb.sv`, `make seq-bench`) runs around the
 
 The sense core is drawn (`layout/sense_core.py`) and every bench that contains it simulates its extraction, with the wire capacitance that Magic finds. The bias, POR, wordline drivers and array are simulated from their schematics, with junction areas and estimated wire loads. The view column says which of the two a figure rests on: "extracted core" where the bench contains the drawn sense core, "schematic" where it contains none.
 
-Every figure below is from one clean-clone run of `.ci/run` (`signoff run signoff/sense_core.toml`, then `signoff run signoff/gibor.toml`) on commit ae12e5e, which took 17.5 minutes on eight cores and ended with `SIGNOFF PASS` for both configurations. The area and the DRC and LVS results of the drawn core below come from the same run. Each row gives the worst value over the corners or mismatch samples that the row names. The datasheet (`doc/datasheet.rst`) gives the ranges, the model's parameters at each corner and the plots.
+Every figure below is from one clean-clone run of `.ci/run` (`signoff run signoff/sense_core.toml`, then `signoff run signoff/gibor.toml`) on commit e54737e, which took 18.5 minutes on eight cores and ended with `SIGNOFF PASS` for both configurations. The area and the DRC and LVS results of the drawn core below come from the same run. Each row gives the worst value over the corners or mismatch samples that the row names. The datasheet (`doc/datasheet.rst`) gives the ranges, the model's parameters at each corner and the plots.
 
 | row | bench | limit | worst | where | view | status |
 |---|---|---|---|---|---|---|
