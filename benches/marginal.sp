@@ -1,5 +1,6 @@
 marginal read of one sense core, each cell after the opposite value
 .include $ROOT/spice/sense_core.spice
+.include $ROOT/spice/sense_timing.spice
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/wl_driver.spice
 
@@ -46,53 +47,66 @@ VS VSUP 0 {vdd}
 RS VSUP VDD 1
 CS VDD 0 100p
 
-* logic drive at 20 MHz: EN at 100 ns, twelve clocks of bias wait, then five rows of two clocks
-* Each row starts at a rising edge with EQ for the high phase, the wordline
-* follows from the falling edge for one clock and SAE from the second rising edge.
+* logic drive at 20 MHz with the shipped one-clock rows
+* EN rises at 100 ns, EQ_HOLD covers the last of seven bias clocks, and the
+* phase runs from the first row clock at t0. Row r is selected from the
+* falling edge of clock r to that of clock r+1, is strobed at the rising edge
+* of clock r+1 and loaded at its falling edge. duty sets the high phase.
+.param duty=0.5
 .param tr=0.3n
-.param t0=700n
+.param t0=450n
+.param th={duty*50n}
 VEN EN_S 0 pwl(0 0 100n 0 {100n+tr} {vdd})
-VEQ EQ_S 0 pwl(0 0
-+ {t0} 0 {t0+tr} {vdd} {t0+25n} {vdd} {t0+25n+tr} 0
-+ {t0+100n} 0 {t0+100n+tr} {vdd} {t0+125n} {vdd} {t0+125n+tr} 0
-+ {t0+200n} 0 {t0+200n+tr} {vdd} {t0+225n} {vdd} {t0+225n+tr} 0
-+ {t0+300n} 0 {t0+300n+tr} {vdd} {t0+325n} {vdd} {t0+325n+tr} 0
-+ {t0+400n} 0 {t0+400n+tr} {vdd} {t0+425n} {vdd} {t0+425n+tr} 0)
-VWLA WLA_S 0 pwl(0 0 {t0+25n} 0 {t0+25n+tr} {vdd} {t0+75n} {vdd} {t0+75n+tr} 0)
-VWLB WLB_S 0 pwl(0 0 {t0+125n} 0 {t0+125n+tr} {vdd} {t0+175n} {vdd} {t0+175n+tr} 0)
-VWLC WLC_S 0 pwl(0 0 {t0+225n} 0 {t0+225n+tr} {vdd} {t0+275n} {vdd} {t0+275n+tr} 0)
-VWLD WLD_S 0 pwl(0 0 {t0+325n} 0 {t0+325n+tr} {vdd} {t0+375n} {vdd} {t0+375n+tr} 0)
-VWLE WLE_S 0 pwl(0 0 {t0+425n} 0 {t0+425n+tr} {vdd} {t0+475n} {vdd} {t0+475n+tr} 0)
-VSAE SAE_S 0 pwl(0 0
-+ {t0+50n} 0 {t0+50n+tr} {vdd} {t0+100n} {vdd} {t0+100n+tr} 0
-+ {t0+150n} 0 {t0+150n+tr} {vdd} {t0+200n} {vdd} {t0+200n+tr} 0
-+ {t0+250n} 0 {t0+250n+tr} {vdd} {t0+300n} {vdd} {t0+300n+tr} 0
-+ {t0+350n} 0 {t0+350n+tr} {vdd} {t0+400n} {vdd} {t0+400n+tr} 0
-+ {t0+450n} 0 {t0+450n+tr} {vdd} {t0+500n} {vdd} {t0+500n+tr} 0)
+VEQH EQH_S 0 pwl(0 0 {t0-50n} 0 {t0-50n+tr} {vdd} {t0} {vdd} {t0+tr} 0)
+VPH PH_S 0 pwl(0 0
++ {t0} 0 {t0+tr} {vdd} {t0+th} {vdd} {t0+th+tr} 0
++ {t0+50n} 0 {t0+50n+tr} {vdd} {t0+50n+th} {vdd} {t0+50n+th+tr} 0
++ {t0+100n} 0 {t0+100n+tr} {vdd} {t0+100n+th} {vdd} {t0+100n+th+tr} 0
++ {t0+150n} 0 {t0+150n+tr} {vdd} {t0+150n+th} {vdd} {t0+150n+th+tr} 0
++ {t0+200n} 0 {t0+200n+tr} {vdd} {t0+200n+th} {vdd} {t0+200n+th+tr} 0
++ {t0+250n} 0 {t0+250n+tr} {vdd} {t0+250n+th} {vdd} {t0+250n+th+tr} 0)
+VSA SA_S 0 pwl(0 0 {t0+th} 0 {t0+th+tr} {vdd} {t0+50n+th} {vdd} {t0+50n+th+tr} 0)
+VSB SB_S 0 pwl(0 0 {t0+50n+th} 0 {t0+50n+th+tr} {vdd} {t0+100n+th} {vdd} {t0+100n+th+tr} 0)
+VSC SC_S 0 pwl(0 0 {t0+100n+th} 0 {t0+100n+th+tr} {vdd} {t0+150n+th} {vdd} {t0+150n+th+tr} 0)
+VSD SD_S 0 pwl(0 0 {t0+150n+th} 0 {t0+150n+th+tr} {vdd} {t0+200n+th} {vdd} {t0+200n+th+tr} 0)
+VSE SE_S 0 pwl(0 0 {t0+200n+th} 0 {t0+200n+th+tr} {vdd} {t0+250n+th} {vdd} {t0+250n+th+tr} 0)
 RSEN EN_S EN_A 200
-RSEQ EQ_S EQ_A 200
-RSWA WLA_S WLA_A 200
-RSWB WLB_S WLB_A 200
-RSWC WLC_S WLC_A 200
-RSWD WLD_S WLD_A 200
-RSWE WLE_S WLE_A 200
-RSSA SAE_S SAE_A 200
+RSEQH EQH_S EQH_A 200
+RSPH PH_S PH_A 200
+RSSA SA_S SA_A 200
+RSSB SB_S SB_A 200
+RSSC SC_S SC_A 200
+RSSD SD_S SD_A 200
+RSSE SE_S SE_A 200
 XBEN EN_A 0 0 VDD VDD EN sky130_fd_sc_hd__buf_2
-XBEQ EQ_A 0 0 VDD VDD EQ sky130_fd_sc_hd__buf_2
-XBWA WLA_A 0 0 VDD VDD SELA sky130_fd_sc_hd__buf_2
-XBWB WLB_A 0 0 VDD VDD SELB sky130_fd_sc_hd__buf_2
-XBWC WLC_A 0 0 VDD VDD SELC sky130_fd_sc_hd__buf_2
-XBWD WLD_A 0 0 VDD VDD SELD sky130_fd_sc_hd__buf_2
-XBWE WLE_A 0 0 VDD VDD SELE sky130_fd_sc_hd__buf_2
-XBSA SAE_A 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_2
+XBEQH EQH_A 0 0 VDD VDD EQH sky130_fd_sc_hd__buf_2
+XBPH PH_A 0 0 VDD VDD PH sky130_fd_sc_hd__buf_2
+XBSA SA_A 0 0 VDD VDD SELA sky130_fd_sc_hd__buf_2
+XBSB SB_A 0 0 VDD VDD SELB sky130_fd_sc_hd__buf_2
+XBSC SC_A 0 0 VDD VDD SELC sky130_fd_sc_hd__buf_2
+XBSD SD_A 0 0 VDD VDD SELD sky130_fd_sc_hd__buf_2
+XBSE SE_A 0 0 VDD VDD SELE sky130_fd_sc_hd__buf_2
+
+* strobe and equalise, loaded as in the macro by four cores and sixteen drivers
+XTIME PH EQH SAE EQL WLEN VDD 0 sense_timing
+CwSAE SAE 0 40f
+CwEQ EQL 0 40f
+CwWL WLEN 0 60f
+XLSAE SAE 0 0 VDD VDD SAE1 sense_load
+XLEQ EQL 0 0 VDD VDD EQ1 sense_load
+.subckt sense_load A VGND VNB VPB VPWR X
+* the other three cores' local inverters on SAE or EQ
+XN X A VGND VNB sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP X A VPWR VPB sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.ends sense_load
 
 * read path, every column switching the same way
 * rows: 500 kohm, 5 kohm, 500 kohm, blank, then 150 ohm after the blank cell
-XWA SELA WLA VDD 0 wl_driver
-XWB SELB WLB VDD 0 wl_driver
-XWC SELC WLC VDD 0 wl_driver
-XWD SELD WLD VDD 0 wl_driver
-XWE SELE WLE VDD 0 wl_driver
+XWA SELA WLEN WLA VDD 0 wl_driver
+XWB SELB WLEN WLB VDD 0 wl_driver
+XWC SELC WLEN WLC VDD 0 wl_driver
+XWD SELD WLEN WLD VDD 0 wl_driver
+XWE SELE WLEN WLE VDD 0 wl_driver
 * the other twelve access gates of each row and its wire, so the wordline edge is as in the array
 CWA WLA 0 25f
 CWB WLB 0 25f
@@ -109,7 +123,7 @@ VIB2 BL2 CL2 0
 VIB3 BL3 CL3 0
 XBIAS EN VCLAMP VDD 0 bias
 CwCL VCLAMP 0 40f
-XDUT BL0 BL1 BL2 BL3 VCLAMP EN EQ SAE Q0 Q1 Q2 Q3 VDD 0 sense_core
+XDUT BL0 BL1 BL2 BL3 VCLAMP EN EQL SAE Q0 Q1 Q2 Q3 VDD 0 sense_core
 
 * logic inputs at the end of about 100 um of wire
 XL0 Q0 0 0 VDD VDD L0 sky130_fd_sc_hd__buf_2
@@ -120,30 +134,36 @@ Cq0 Q0 0 10f
 Cq1 Q1 0 10f
 Cq2 Q2 0 10f
 Cq3 Q3 0 10f
-.tran 0.1n 1.21u 0 0.5n
+.tran 0.1n 760n 0 0.5n
 
 .control
-save v(vdd) v(q0) v(q1) v(q2) v(q3) v(xdut.vp) v(xdut.sn0) v(xdut.sn1) v(xdut.sn2) v(xdut.sn3) i(vib0) i(vib1) i(vib2) i(vib3)
+save v(vdd) v(q0) v(q1) v(q2) v(q3) v(sae) v(eql) v(wlen) v(xdut.vp) v(xdut.veq) v(xdut.sn0) v(xdut.sn1) v(xdut.sn2) v(xdut.sn3) v(xdut.ref0) v(xdut.ref1) v(xdut.ref2) v(xdut.ref3) i(vib0) i(vib1) i(vib2) i(vib3) v(wla) v(wlb) v(wlc) v(ph)
 run
-meas tran vsup find v(vdd) at=699n
+meas tran vsup find v(vdd) at=440n
+let half = vsup/2
 
-* sense node against the mirror gate as each strobe rises, positive on the side of a blank cell
-let dv0 = 1000*(v(xdut.sn0)-v(xdut.vp))
-let dv1 = 1000*(v(xdut.sn1)-v(xdut.vp))
-let dv2 = 1000*(v(xdut.sn2)-v(xdut.vp))
-let dv3 = 1000*(v(xdut.sn3)-v(xdut.vp))
-meas tran dv_500k_a0_mv find dv0 at=750n
-meas tran dv_500k_a1_mv find dv1 at=750n
-meas tran dv_500k_a2_mv find dv2 at=750n
-meas tran dv_500k_a3_mv find dv3 at=750n
-meas tran dv_5k_b0_mv find dv0 at=850n
-meas tran dv_5k_b1_mv find dv1 at=850n
-meas tran dv_5k_b2_mv find dv2 at=850n
-meas tran dv_5k_b3_mv find dv3 at=850n
-meas tran dv_500k_c0_mv find dv0 at=950n
-meas tran dv_500k_c1_mv find dv1 at=950n
-meas tran dv_500k_c2_mv find dv2 at=950n
-meas tran dv_500k_c3_mv find dv3 at=950n
+* strobes of rows a to c, the second to fourth rises of SAE
+meas tran ts_a when v(sae)=$&half rise=2
+meas tran ts_b when v(sae)=$&half rise=3
+meas tran ts_c when v(sae)=$&half rise=4
+
+* sense node against its reference as each strobe rises, positive on the side of a blank cell
+let dv0 = 1000*(v(xdut.sn0)-v(xdut.ref0))
+let dv1 = 1000*(v(xdut.sn1)-v(xdut.ref1))
+let dv2 = 1000*(v(xdut.sn2)-v(xdut.ref2))
+let dv3 = 1000*(v(xdut.sn3)-v(xdut.ref3))
+meas tran dv_500k_a0_mv find dv0 at=$&ts_a
+meas tran dv_500k_a1_mv find dv1 at=$&ts_a
+meas tran dv_500k_a2_mv find dv2 at=$&ts_a
+meas tran dv_500k_a3_mv find dv3 at=$&ts_a
+meas tran dv_5k_b0_mv find dv0 at=$&ts_b
+meas tran dv_5k_b1_mv find dv1 at=$&ts_b
+meas tran dv_5k_b2_mv find dv2 at=$&ts_b
+meas tran dv_5k_b3_mv find dv3 at=$&ts_b
+meas tran dv_500k_c0_mv find dv0 at=$&ts_c
+meas tran dv_500k_c1_mv find dv1 at=$&ts_c
+meas tran dv_500k_c2_mv find dv2 at=$&ts_c
+meas tran dv_500k_c3_mv find dv3 at=$&ts_c
 * ngspice's min and max take two values
 let margin_a = min(min(dv_500k_a0_mv, dv_500k_a1_mv), min(dv_500k_a2_mv, dv_500k_a3_mv))
 let margin_b = -max(max(dv_5k_b0_mv, dv_5k_b1_mv), max(dv_5k_b2_mv, dv_5k_b3_mv))
@@ -151,34 +171,38 @@ let margin_c = min(min(dv_500k_c0_mv, dv_500k_c1_mv), min(dv_500k_c2_mv, dv_500k
 let margin_mv = min(min(margin_a, margin_b), margin_c)
 
 * peak column current over the whole read
-meas tran ipk0 max i(vib0) from=600n to=1.2u
-meas tran ipk1 max i(vib1) from=600n to=1.2u
-meas tran ipk2 max i(vib2) from=600n to=1.2u
-meas tran ipk3 max i(vib3) from=600n to=1.2u
+meas tran ipk0 max i(vib0) from=400n to=760n
+meas tran ipk1 max i(vib1) from=400n to=760n
+meas tran ipk2 max i(vib2) from=400n to=760n
+meas tran ipk3 max i(vib3) from=400n to=760n
 let i_column_peak_ua = 1e6*max(max(ipk0, ipk1), max(ipk2, ipk3))
 
-* latch outputs just before each load edge, rows b and e programmed
-meas tran qa0 find v(q0) at=799.5n
-meas tran qa1 find v(q1) at=799.5n
-meas tran qa2 find v(q2) at=799.5n
-meas tran qa3 find v(q3) at=799.5n
-meas tran qb0 find v(q0) at=899.5n
-meas tran qb1 find v(q1) at=899.5n
-meas tran qb2 find v(q2) at=899.5n
-meas tran qb3 find v(q3) at=899.5n
-meas tran qc0 find v(q0) at=999.5n
-meas tran qc1 find v(q1) at=999.5n
-meas tran qc2 find v(q2) at=999.5n
-meas tran qc3 find v(q3) at=999.5n
-meas tran qd0 find v(q0) at=1099.5n
-meas tran qd1 find v(q1) at=1099.5n
-meas tran qd2 find v(q2) at=1099.5n
-meas tran qd3 find v(q3) at=1099.5n
-meas tran qe0 find v(q0) at=1199.5n
-meas tran qe1 find v(q1) at=1199.5n
-meas tran qe2 find v(q2) at=1199.5n
-meas tran qe3 find v(q3) at=1199.5n
-let half = vsup/2
+* latch outputs at each load edge, rows b and e programmed
+meas tran tl_a when v(ph)=$&half fall=2
+meas tran tl_b when v(ph)=$&half fall=3
+meas tran tl_c when v(ph)=$&half fall=4
+meas tran tl_d when v(ph)=$&half fall=5
+meas tran tl_e when v(ph)=$&half fall=6
+meas tran qa0 find v(q0) at=$&tl_a
+meas tran qa1 find v(q1) at=$&tl_a
+meas tran qa2 find v(q2) at=$&tl_a
+meas tran qa3 find v(q3) at=$&tl_a
+meas tran qb0 find v(q0) at=$&tl_b
+meas tran qb1 find v(q1) at=$&tl_b
+meas tran qb2 find v(q2) at=$&tl_b
+meas tran qb3 find v(q3) at=$&tl_b
+meas tran qc0 find v(q0) at=$&tl_c
+meas tran qc1 find v(q1) at=$&tl_c
+meas tran qc2 find v(q2) at=$&tl_c
+meas tran qc3 find v(q3) at=$&tl_c
+meas tran qd0 find v(q0) at=$&tl_d
+meas tran qd1 find v(q1) at=$&tl_d
+meas tran qd2 find v(q2) at=$&tl_d
+meas tran qd3 find v(q3) at=$&tl_d
+meas tran qe0 find v(q0) at=$&tl_e
+meas tran qe1 find v(q1) at=$&tl_e
+meas tran qe2 find v(q2) at=$&tl_e
+meas tran qe3 find v(q3) at=$&tl_e
 let read_errors = (qa0 gt half) + (qa1 gt half) + (qa2 gt half) + (qa3 gt half) + (qb0 lt half) + (qb1 lt half) + (qb2 lt half) + (qb3 lt half) + (qc0 gt half) + (qc1 gt half)
 let read_errors = read_errors + (qc2 gt half) + (qc3 gt half) + (qd0 gt half) + (qd1 gt half) + (qd2 gt half) + (qd3 gt half) + (qe0 lt half) + (qe1 lt half) + (qe2 lt half) + (qe3 lt half)
 print read_errors

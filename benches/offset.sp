@@ -1,34 +1,50 @@
-latch input offset of one sense slice, by bisection of a differential step
+latch input offset of one sense slice, read through the bitline
 .include $ROOT/spice/sense_core.spice
 .include $ROOT/spice/bias.spice
+.include $ROOT/spice/wl_driver.spice
 
 * supply
 VS VSUP 0 {vdd}
 RS VSUP VDD 1
 CS VDD 0 100p
 
-* enabled read path with blank cells on every bitline
+* slice 0 reads a resistor near its trip through an access device, the
+* others read blank cells
 .model afcell antifuse
-N0 BL0 C0 afcell r=1g c=0.5f
+RCELL BL0 C0 47k
 N1 BL1 C1 afcell r=1g c=0.5f
 N2 BL2 C2 afcell r=1g c=0.5f
 N3 BL3 C3 afcell r=1g c=0.5f
-XA0 C0 VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XA1 C1 VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XA2 C2 VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XA3 C3 VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA0 C0 WL 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA1 C1 WL 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA2 C2 WL 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA3 C3 WL 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 CB0 BL0 0 15f
 CB1 BL1 0 15f
 CB2 BL2 0 15f
 CB3 BL3 0 15f
+CWL WL 0 25f
 XBIAS VDD VCLAMP VDD 0 bias
 CwCL VCLAMP 0 40f
 
-* strobe through a kit buffer
-VSAE SAE_S 0 pwl(0 0 2n 0 2.3n {vdd})
-RSSA SAE_S SAE_A 200
-XBSA SAE_A 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_2
-XDUT BL0 BL1 BL2 BL3 VCLAMP VDD 0 SAE Q0 Q1 Q2 Q3 VDD 0 sense_core
+* one row from a settled bias and an equalised slice
+* EQ is high at the operating point and falls at 10 ns as the row is
+* selected, and the strobe rises after the low phase, at 35 ns.
+.param tr=0.3n
+VEQ EQ_S 0 pwl(0 {vdd} 10n {vdd} {10n+tr} 0)
+VSEL SEL_S 0 pwl(0 0 10n 0 {10n+tr} {vdd})
+VSAE SAE_S 0 pwl(0 0 35n 0 {35n+tr} {vdd})
+RSEQ EQ_S EQ_A 200
+RSSEL SEL_S SEL_A 200
+RSSAE SAE_S SAE_A 200
+XBEQ EQ_A 0 0 VDD VDD EQL sky130_fd_sc_hd__buf_4
+XBSEL SEL_A 0 0 VDD VDD SEL sky130_fd_sc_hd__buf_2
+XBSAE SAE_A 0 0 VDD VDD SAE sky130_fd_sc_hd__buf_4
+CwEQ EQL 0 40f
+CwSAE SAE 0 40f
+XW SEL VDD WL VDD 0 wl_driver
+XDUT BL0 BL1 BL2 BL3 VCLAMP VDD EQL SAE Q0 Q1 Q2 Q3 VDD 0 sense_core
+
 * logic inputs at the end of about 100 um of wire
 XL0 Q0 0 0 VDD VDD L0 sky130_fd_sc_hd__buf_2
 XL1 Q1 0 0 VDD VDD L1 sky130_fd_sc_hd__buf_2
@@ -39,72 +55,121 @@ Cq1 Q1 0 10f
 Cq2 Q2 0 10f
 Cq3 Q3 0 10f
 
-* slice 0 sense node held at the mirror gate plus the step
-ESTEP xdut.sn0 0 xdut.vp STEP 1
-VSTEP 0 STEP dc 0
-
 .control
-save v(q0) v(vdd) v(xdut.vp)
-* The search window is three times the latch's decision time for a 20 mV
-* step, and at least 12 ns, so that a slow but correct decision near the
-* offset is not taken for a low output. At ss, 1.62 V and -40 C the latch
-* takes about 20 ns.
-let window = 12e-9
-let sample_at = 11.5e-9
-alter vstep dc = -0.02
-tran 0.05n 40n 0 0.05n
-meas tran probe_supply find v(vdd) at=1.9n
-let probe_half = probe_supply/2
-meas tran t_decide when v(q0)=$&probe_half rise=1 from=2n
-if 3*(t_decide - 2e-9) gt 10e-9
-  let window = 2e-9 + 3*(t_decide - 2e-9)
-  let sample_at = window - 0.5e-9
-end
-destroy all
+save v(vdd) v(sae) v(xdut.sn0) v(xdut.ref0) v(xdut.xs0.x1) v(xdut.xs0.x2)
 
-let low = -0.06
-let high = 0.06
+* Each read gives SN0 minus REF0 as the strobe rises (dv), the latch's
+* decision 10 ns later (split, positive for a programmed cell) and the time
+* from the strobe until its outputs are half a supply apart.
+let r_now = 40e3
+let dv = 0
+let split = 0
+let t_apart = 0
+let reads = 0
+
+* the input at the strobe near the trip, for the slope, once over a wide
+* pair and once over a narrow pair about the first estimate
+let r_pair = vector(2)
+let dv_pair = vector(2)
+let r_pair[0] = 40e3
+let r_pair[1] = 56e3
+let r_zero = 48e3
+let pass = 0
+while pass lt 2
+  if pass eq 1
+    let r_pair[0] = 0.97*r_zero
+    let r_pair[1] = 1.03*r_zero
+  end
+  let k = 0
+  while k lt 2
+    let r_now = r_pair[k]
+    alter rcell = $&r_now
+    tran 0.05n 46n 0 0.05n
+    meas tran supply find v(vdd) at=34n
+    let half = supply/2
+    meas tran t_strobe when v(sae)=$&half rise=1
+    meas tran sn find v(xdut.sn0) at=$&t_strobe
+    meas tran ref find v(xdut.ref0) at=$&t_strobe
+    let dv_pair[k] = sn - ref
+    destroy all
+    let k = k + 1
+  end
+  let slope = (dv_pair[1] - dv_pair[0])/(r_pair[1] - r_pair[0])
+  let r_zero = r_pair[0] - dv_pair[0]/slope
+  let pass = pass + 1
+end
+
+* bisection over 120 mV of input about the trip, a blank side reads 0
+let low = r_zero - 0.06/slope
+let high = r_zero + 0.06/slope
+let moved_low = 0
+let moved_high = 0
 let count = 0
-let level_above = 0
-let level_below = 0
-let level_supply = 0
-while count lt 14
+while count lt 10
   let middle = (low + high)/2
-  alter vstep dc = $&middle
-  tran 0.02n $&window 0 0.02n
-  meas tran q find v(q0) at=$&sample_at
-  meas tran supply find v(vdd) at=$&sample_at
-  if q gt supply/2
+  alter rcell = $&middle
+  tran 0.05n 46n 0 0.05n
+  meas tran decision find v(xdut.xs0.x1) at=45n
+  meas tran other find v(xdut.xs0.x2) at=45n
+  if decision gt other
     let low = middle
+    let moved_low = 1
   else
     let high = middle
+    let moved_high = 1
   end
   destroy all
   let count = count + 1
 end
 
-* Q must be cleanly low 5 mV above the result and high 5 mV below it, and
-* the search must end inside its range, or the figure is left out and the run fails.
-let offset = (low + high)/2
-let above = offset + 0.005
-alter vstep dc = $&above
-tran 0.02n $&window 0 0.02n
-meas tran q_above find v(q0) at=$&sample_at
-meas tran supply find v(vdd) at=$&sample_at
-let level_above = q_above
-let level_supply = supply
-destroy all
-let below = offset - 0.005
-alter vstep dc = $&below
-tran 0.02n $&window 0 0.02n
-meas tran q_below find v(q0) at=$&sample_at
-let level_below = q_below
-destroy all
-let offset_mv = 1000*offset
-if (level_above lt 0.1*level_supply) and (level_below gt 0.9*level_supply) and (abs(offset_mv) lt 55)
+* the input at the strobe on both sides of the trip, and the decision time
+* for 20 mV either side of it
+let r_side = vector(4)
+let dv_side = vector(4)
+let t_side = vector(4)
+let q_side = vector(4)
+let r_side[0] = low
+let r_side[1] = high
+let k = 0
+while k lt 4
+  if k eq 2
+    let r_side[2] = (low + high)/2 - 0.02/slope
+    let r_side[3] = (low + high)/2 + 0.02/slope
+  end
+  let r_now = r_side[k]
+  alter rcell = $&r_now
+  tran 0.05n 46n 0 0.05n
+  meas tran supply find v(vdd) at=34n
+  let half = supply/2
+  let nhalf = -half
+  meas tran t_strobe when v(sae)=$&half rise=1
+  meas tran sn find v(xdut.sn0) at=$&t_strobe
+  meas tran ref find v(xdut.ref0) at=$&t_strobe
+  let dv_side[k] = sn - ref
+  let apart = v(xdut.xs0.x1) - v(xdut.xs0.x2)
+  meas tran decision find apart at=45n
+  let q_side[k] = decision/supply
+  if k eq 2
+    meas tran t_apart when apart=$&half rise=1 from=$&t_strobe
+    let t_side[k] = t_apart - t_strobe
+  end
+  if k eq 3
+    meas tran t_apart when apart=$&nhalf fall=1 from=$&t_strobe
+    let t_side[k] = t_apart - t_strobe
+  end
+  destroy all
+  let k = k + 1
+end
+let offset_mv = 1000*(dv_side[0] + dv_side[1])/2
+let t_decide_ns = 1e9*max(t_side[2], t_side[3])
+
+* both ends of the search must have moved, and the reads 20 mV either side
+* must land cleanly on their own sides, or no figure is printed
+if (moved_low eq 1) and (moved_high eq 1) and (q_side[2] gt 0.5) and (q_side[3] lt -0.5) and (slope gt 0)
   print offset_mv
+  print t_decide_ns
 else
-  echo "no offset: the latch gave $&level_above V and $&level_below V 5 mV either side of $&offset_mv mV"
+  echo "no offset: the search did not close, or 20 mV either side gave $&q_side of the supply"
 end
 .endc
 .end

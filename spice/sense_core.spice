@@ -1,46 +1,74 @@
-.subckt sense_slice BL SN VP VEQ VCLAMP ENB EQ EQB SAE Q VDD VSS
+.subckt sense_slice BL SN REF VP VEQ VCLAMP ENB EQ SAEB Q VDD VSS
 
 * current compare
 XMS SN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, lvt for headroom at ss_cold
 XMC SN VCLAMP BL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clamp, 0.5 um2 so its gate charge adds little to the column current when a wordline rises
 
-* equalise to the copy of VP, with the bitline held at its read level
-XMEN SN EQ VEQ VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, since at ss_cold SN sits near 0.7 V where a regular pair hardly conducts
-XMEP SN EQB VEQ VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt at its minimum length, twice the nfet's width for the weaker hole mobility
+* latch reference, loaded as SN
+* REF floats at the equalised level while SN integrates, so the latch sees
+* the integrated net current alone and both inputs take the same kickback.
+XMSR REF VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off copy of the mirror unit's drain
+XMCR REF VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off copy of the clamp's drain
+
+* equalise both inputs to VEQ and to each other
+* nmos alone, so both inputs take the same charge as EQ falls and its sign
+* is known; an lvt device still conducts at VP plus the overdrive at ss_cold
+XMEN SN EQ VEQ VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN REF EQ VEQ VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXN SN EQ REF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ joins the inputs, so they leave EQ at one level whatever VEQ has reached
+
+* balance load, holds the bitline at its trip current during EQ
 XML BL EQ RL1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the array access device, at the bitline end so the resistor's capacitance leaves the bitline when EQ falls
-XRL1 RL1 RL2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ balance load, five segments as the reference resistor
+XRL1 RL1 RL2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ five segments as the reference resistor
 XRL2 RL2 RL3 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XRL3 RL3 RL4 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XRL4 RL4 RL5 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XRL5 RL5 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 
 * power-down levels
-XMSD SN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds SN low, so it rises at enable and never drives E1 under VSS
+XMSD SN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds SN low, so the input pair sits on with its drains at VDD and no path
+XMRD REF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBD BL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds BL at VSS, minimum for little bitline load
 
-* strongarm latch with the clock switches above the input pair, whose sources stay at VSS
-XM1 E1 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, VP is near 0.66 V at ss_cold; 6 um2, its gate is most of SN's charge
-XM2 E2 VP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XM1
-XMS1 D1 SAE E1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode while integrating, long to match and wide for offset
-XMS2 D2 SAE E2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMS1
-XM3 X1 X2 D1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2 for offset, kit mismatch is steep at short l
-XM4 X2 X1 D2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XM3
-XM5 X1 X2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as large, it regenerates last
-XM6 X2 X1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XM5
-XMR1 X1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum so that it adds little load
-XMR2 X2 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR3 D1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR4 D2 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strongarm latch, pmos input
+* The input pair sees VDD minus VP, the mirror's own gate drive, so it keeps
+* its overdrive at ss_cold. The strobe switch is the tail, so the pair's
+* drains start from the reset level and the inputs act before the
+* cross-coupled pairs; the tail's kickback reaches SN and REF alike, since
+* both float on the same load.
+XMT T SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail switch
+XM1 D1 SN T VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt as the mirror; 12 um2 for offset, the kit's lvt pmos matches worst
+XM2 D2 REF T VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XM1
+XM3 X1 X2 D1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled, l=0.5 where the kit's mismatch flattens
+XM4 X2 X1 D2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5 X1 X2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerates once the outputs pass its threshold
+XM6 X2 X1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1 X1 SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset low, minimum so that it adds little load
+XMR2 X2 SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR3 D1 SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR4 D2 SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output buffer, Q high for a programmed cell and low in reset
-XMB1N B1 X2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1P B1 X2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt, off in power-down, 700 times less leakage
-XMD1N DUMMY X1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ balances the load on X1
-XMD1P DUMMY X1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt, off in power-down, 700 times less leakage
-XMB2N B2 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fan-out of about 4 between stages
-XMB2P B2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMB3N Q B2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives about 100 um to the logic
-XMB3P Q B2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hvt, off in power-down, 700 times less leakage
+* set-reset stage, holds the decision through the latch reset
+* X1 rises for SN under REF, a programmed cell. Both sides are nor3 gates so
+* the two latch outputs see the same load; ENB clears the stage in power-down.
+XN1A QH X2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1B QH ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1C QH QL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1A P1A X2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt, off in power-down
+XP1B P1B ENB P1A VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP1C QH QL P1B VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2A QL X1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2B QL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tied off, the place of ENB on the other side
+XN2C QL QH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2A P2A X1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2B P2B VSS P2A VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2C QL QH P2B VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* output buffer, drives about 100 um to the logic
+XMB1N QB QH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB1P QB QH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMB2N Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2P Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, off in power-down
 
 .ends sense_slice
 
@@ -56,31 +84,53 @@ XR4 RR3 RR4 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XR5 RR4 RA VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XMA RA EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the array access device
 
-* copy of VP, ten reference columns in parallel
-* Its level only needs the current density of the master, so two resistor
-* segments in parallel stand for ten 50 kohm resistors. Ten copies sink the
-* charge of four sense nodes at VDD within the equalise pulse at ss_cold.
-XMQE VQS ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cuts the copy in power-down, a few mV at ten reference currents
-XMQP VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten master units
-XMQC VEQ VCLAMP BLQ VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ten clamps
-XRQ1 BLQ RQ VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ a tenth of the reference
-XRQ2 BLQ RQ VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
-XMQA RQ EN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.16 ps=17.16 $ ten access devices
+* equalise level
+* One master unit with its own column keeps VEQ at VP's level between
+* pulses. During EQ nine more units and a resistor load join it, at about
+* the same current density, and sink the charge of the four sense nodes.
+* The load is a plain resistor, so switching it kicks no clamp gate on VCLAMP.
+XMQT VQT ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the unit in power-down, hvt for its leakage
+XMQ0 VEQ VEQ VQT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master unit
+XMQC VEQ VCLAMP BLQ VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the reference clamp
+XRQ1 BLQ RQ1 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ as the reference resistor
+XRQ2 RQ1 RQ2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
+XRQ3 RQ2 RQ3 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
+XRQ4 RQ3 RQ4 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
+XRQ5 RQ4 RQA VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
+XMQA RQA EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the access device
+XMQE VQS EQB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a few mV at nine reference currents
+XMQ1 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master units
+XMQ2 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ3 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ4 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ5 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ6 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ7 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ8 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ9 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQS VEQ EQ RS1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load switch
+XRS1 RS1 RS2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ about 30 kohm, nine reference currents at VP
+XRS2 RS2 RS3 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
+XRS3 RS3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 
 * power-down levels
 XMPU VP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the mirror off in power-down
 XMQL VEQ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VEQ low as every SN, so no equalise switch leaks in power-down
 XMBD BLR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the reference bitline at VSS
 XMQD BLQ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local enable inverter
+
+* local inverters
+XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMEIN EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local equalise inverter
+XMEIN EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the copy switch
 XMEIP EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSIN SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight strobe switches and sixteen resets
+XMSIP SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * slices
-XS0 BL0 SN0 VP VEQ VCLAMP ENB EQ EQB SAE Q0 VDD VSS sense_slice
-XS1 BL1 SN1 VP VEQ VCLAMP ENB EQ EQB SAE Q1 VDD VSS sense_slice
-XS2 BL2 SN2 VP VEQ VCLAMP ENB EQ EQB SAE Q2 VDD VSS sense_slice
-XS3 BL3 SN3 VP VEQ VCLAMP ENB EQ EQB SAE Q3 VDD VSS sense_slice
+XS0 BL0 SN0 REF0 VP VEQ VCLAMP ENB EQ SAEB Q0 VDD VSS sense_slice
+XS1 BL1 SN1 REF1 VP VEQ VCLAMP ENB EQ SAEB Q1 VDD VSS sense_slice
+XS2 BL2 SN2 REF2 VP VEQ VCLAMP ENB EQ SAEB Q2 VDD VSS sense_slice
+XS3 BL3 SN3 REF3 VP VEQ VCLAMP ENB EQ SAEB Q3 VDD VSS sense_slice
 
 .ends sense_core
