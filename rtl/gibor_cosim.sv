@@ -6,7 +6,7 @@ module gibor_cosim #(
   output logic [28:0] dout
 );
 
-  logic ready, en, sae, eq;
+  logic ready, en, eq_hold, phase;
   logic [15:0] wl_sel;
   logic [255:0] word;
 
@@ -17,12 +17,12 @@ module gibor_cosim #(
     .sa_q(din[18:3]),
     .ready(ready),
     .en(en),
-    .sae(sae),
-    .eq(eq),
+    .eq_hold(eq_hold),
+    .phase(phase),
     .wl_sel(wl_sel),
     .word(word)
   );
 
-  assign dout = {9'($countones(word ^ PATTERN)), wl_sel, eq, sae, en, ready};
+  assign dout = {9'($countones(word ^ PATTERN)), wl_sel, phase, eq_hold, en, ready};
 
 endmodule

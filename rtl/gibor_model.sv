@@ -2,16 +2,20 @@
 
 module gibor_model #(
   parameter int POWER_ON_CYCLES = 65536,
-  parameter int BIAS_CYCLES = 12,
+  parameter int BIAS_CYCLES = 7,
 
   // corner parameters, typical values of the model bench at tt
+  // T_STROBE and T_GAP are the sense-timing block's design values until its
+  // delay chain is characterised with the read path
   parameter real V_BL = 0.1993,         // reference bitline (V)
   parameter real I_REF = 3.842e-6,      // reference current (A)
   parameter real R_ACC = 1012.0,        // access device on (Ohm)
   parameter real MIRROR_RATIO = 0.9988, // slice unit over master, SN = VP
   parameter real C_SN = 83.6e-15,       // sense node (F)
   parameter real T_LATCH = 2.54e-9,     // SAE to Q (s)
-  parameter real T_WORDLINE = 3.17e-9,  // end of EQ to the wordline at 90 % (s)
+  parameter real T_WORDLINE = 3.17e-9,  // wordline enable to the wordline at 90 % (s)
+  parameter real T_STROBE = 12e-9,      // SAE rise to the wordline enable falling (s)
+  parameter real T_GAP = 1e-9,          // wordline enable off to EQ on, and phase fall to EQ off (s)
   parameter real T_BIAS = 0.157e-6,     // EN to settled bias (s)
   parameter real V_POR = 1.373,         // POR trip (V)
   parameter real T_POR = 2.77e-6,       // trip to POR_N release (s)
@@ -29,7 +33,7 @@ module gibor_model #(
   output logic [255:0] word
 );
 
-  logic en, sae, eq;
+  logic en, eq_hold, phase;
   logic [15:0] wl_sel;
   logic [15:0] sa_q;
 
@@ -43,20 +47,27 @@ module gibor_model #(
     .sa_q(sa_q),
     .ready(ready),
     .en(en),
-    .sae(sae),
-    .eq(eq),
+    .eq_hold(eq_hold),
+    .phase(phase),
     .wl_sel(wl_sel),
     .word(word)
   );
 
   // read equation
   // From the end of EQ the sense node integrates the mirror current
-  // MIRROR_RATIO * I_REF, and from the wordline on the cell current
-  // V_BL / (r + R_ACC) against it. The trip is therefore
-  // V_BL * (1 - T_WORDLINE / t_int) / (MIRROR_RATIO * I_REF) - R_ACC, which for a
-  // long integration is R_REF + R_acc,ref - R_ACC.
+  // MIRROR_RATIO * I_REF, and from T_WORDLINE after the wordline enable rises
+  // the cell current V_BL / (r + R_ACC) against it. The enable rises as EQ
+  // falls, so over an integration time t_int the trip is
+  // R_trip = V_BL (1 - T_WORDLINE / t_int) / (MIRROR_RATIO * I_REF) - R_ACC,
+  // which for a long integration is R_REF + R_acc,ref - R_ACC.
   function automatic real trip_resistance(input real t_int);
     return V_BL * (1.0 - T_WORDLINE / t_int) / (MIRROR_RATIO * I_REF) - R_ACC;
+  endfunction
+
+  // EQ ends T_GAP after the falling edge and the strobe is the next rising
+  // edge, so a low clock phase integrates for T_GAP less
+  function automatic real read_trip(input real low_phase);
+    return trip_resistance(low_phase - T_GAP);
   endfunction
 
   function automatic real cell_current(input real r);
@@ -94,6 +105,53 @@ module gibor_model #(
     if (epoch == por_epoch) por_n = 1'b1;
   endtask
 
+  // sense timing
+  // SAE rises with the phase. T_STROBE later the wordline enable falls, and
+  // T_GAP after that SAE falls as EQ rises. EQ falls T_GAP after the phase
+  // falls, and the enable rises with it. A phase that ends early, as PD
+  // clears it, ends SAE at once and skips the steps not yet reached.
+  logic strobe_off = 1'b0;
+  logic eq_phase = 1'b0;
+  logic wl_enable = 1'b1;
+  logic sae, eq;
+  logic [15:0] wl;
+  int pulse = 0;
+
+  assign sae = phase & ~eq_phase;
+  assign eq = eq_phase | eq_hold;
+  assign wl = wl_enable ? wl_sel : '0;
+
+  always @(posedge phase) begin
+    pulse++;
+    fork
+      strobe_steps(pulse);
+    join_none
+  end
+
+  always @(negedge phase) begin
+    pulse++;
+    fork
+      release_steps(pulse);
+    join_none
+  end
+
+  task automatic strobe_steps(input int this_pulse);
+    #(T_STROBE * 1s);
+    if (this_pulse != pulse) return;
+    wl_enable = 1'b0;
+    #(T_GAP * 1s);
+    if (this_pulse != pulse) return;
+    eq_phase = 1'b1;
+  endtask
+
+  // EQ falls before the enable rises within the same step
+  task automatic release_steps(input int this_pulse);
+    #(T_GAP * 1s);
+    if (this_pulse != pulse) return;
+    eq_phase = 1'b0;
+    wl_enable = 1'b1;
+  endtask
+
   // bias and equalise events
   realtime t_en = 0;
   realtime t_eq_fall = 0;
@@ -107,12 +165,14 @@ module gibor_model #(
     equalised = 1'b1;
   end
 
-  always @(wl_sel)
-    if (wl_sel != '0) t_wl_rise = $realtime;
+  always @(wl)
+    if (wl != '0) t_wl_rise = $realtime;
 
   // latch decisions
-  // a strobe with the bias unsettled, no equalise since the last strobe, more
-  // than one wordline, too low a supply or too small a swing gives an unknown bit
+  // A strobe with the bias unsettled, no equalise since the last strobe, more
+  // than one wordline, too low a supply or too small a swing gives an unknown
+  // bit, and so does a latch slower than T_STROBE, because the wordline and
+  // SAE fall before it has decided.
   logic [15:0] decision;
   int strobe = 0;
 
@@ -120,11 +180,12 @@ module gibor_model #(
     real t_int, t_cell, i_cell, dv;
     int row;
     if (!en || vdd < V_MIN || !equalised) return 1'bx;
+    if (T_LATCH >= T_STROBE) return 1'bx;
     if (($realtime - t_en) * 1e-9 < T_BIAS) return 1'bx;
-    if (!$onehot0(wl_sel)) return 1'bx;
+    if (!$onehot0(wl)) return 1'bx;
     i_cell = 0.0;
     for (row = 0; row < 16; row++)
-      if (wl_sel[row]) i_cell = cell_current(r_cell[16 * row + column]);
+      if (wl[row]) i_cell = cell_current(r_cell[16 * row + column]);
     t_int = ($realtime - t_eq_fall) * 1e-9;
     t_cell = ($realtime - (t_eq_fall > t_wl_rise ? t_eq_fall : t_wl_rise)) * 1e-9 - T_WORDLINE;
     if (t_int <= 0.0) return 1'bx;
@@ -133,8 +194,8 @@ module gibor_model #(
     return dv < 0.0;
   endfunction
 
-  // Q stays low in reset and shows the decision T_LATCH after SAE rises, so a
-  // load before then stores a zero
+  // Q shows the decision T_LATCH after SAE rises and holds it through the
+  // latch reset until the next decision. It is low while EN is low.
   always @(posedge sae) begin
     for (int column = 0; column < 16; column++) decision[column] = decide(column);
     equalised = 1'b0;
@@ -146,10 +207,10 @@ module gibor_model #(
 
   task automatic resolve_after(input int this_strobe);
     #(T_LATCH * 1s);
-    if (sae && this_strobe == strobe) sa_q = decision;
+    if (en && this_strobe == strobe) sa_q = decision;
   endtask
 
-  always @(negedge sae) sa_q = '0;
+  always @(negedge en) sa_q = '0;
 
   initial sa_q = '0;
 

@@ -1,6 +1,6 @@
 module gibor_seq #(
   parameter int POWER_ON_CYCLES = 65536,
-  parameter int BIAS_CYCLES = 12
+  parameter int BIAS_CYCLES = 7
 ) (
   input  logic clk,
   input  logic pd,
@@ -8,33 +8,32 @@ module gibor_seq #(
   input  logic [15:0] sa_q,
   output logic ready,
   output logic en,
-  output logic sae,
-  output logic eq,
+  output logic eq_hold,
+  output logic phase,
   output logic [15:0] wl_sel,
   output logic [255:0] word
 );
 
   localparam int WAIT_BITS = POWER_ON_CYCLES > 1 ? $clog2(POWER_ON_CYCLES) : 1;
 
-  // the rows take the top 32 steps, two a row, so that step[4:1] is the row
-  localparam int STEP_BITS = $clog2(BIAS_CYCLES + 33);
-  localparam int ROW_BASE = (1 << STEP_BITS) - 32;
+  // the rows take the top 16 steps, so that step[3:0] is the row, and the
+  // step after row 15 wraps to zero
+  localparam int STEP_BITS = $clog2(BIAS_CYCLES + 17);
+  localparam int ROW_BASE = (1 << STEP_BITS) - 16;
 
   logic por_meta, reset_n;
   logic pd_set, pd_meta, pd_sync, pd_pending;
   logic read_clear;
-  logic seq_enable, seq_clk;
+  logic seq_enable, seq_clk, seq_clk_n;
   logic control_enable, control_clk;
   logic wait_enable, wait_clk;
   logic read_enable;
-  logic eq_enable, eq_clk;
-  logic sense_clk;
+  logic phase_enable, phase_clk;
+  logic loading, sense_clk;
   logic wait_done, served, start;
   logic [WAIT_BITS-1:0] wait_count;
   logic [STEP_BITS-1:0] step;
-  logic [3:0] row;
-  logic select, finish;
-  logic [3:0] wl_group, wl_index;
+  logic rows, finish;
 
   // sequencer clock gate
   // CLK drives this gate alone, so that the clock tree leaves the port
@@ -125,64 +124,60 @@ module gibor_seq #(
     end
 
   // read sequence
-  // one counter runs the read: the bias steps, then the rows from ROW_BASE,
-  // and it wraps to zero for the last step with EN high
-  assign row = step[4:1];
-  assign select = en & (step >= STEP_BITS'(ROW_BASE)) & ~step[0];
+  // one counter runs the read, the bias clocks and then one step a row
+  assign rows = en & (step >= STEP_BITS'(ROW_BASE));
 
   always_ff @(posedge seq_clk or posedge read_clear)
-    if (read_clear) begin
-      sae  <= 1'b0;
-      step <= '0;
-    end else if (start) begin
-      step <= STEP_BITS'(ROW_BASE - BIAS_CYCLES);
-    end else if (en) begin
-      step <= step + 1'b1;
-      sae  <= select;
-    end
+    if (read_clear)  step <= '0;
+    else if (start)  step <= STEP_BITS'(ROW_BASE - BIAS_CYCLES);
+    else if (en)     step <= step + 1'b1;
 
-  // equalise pulse
-  // the gate is open in the cycle before each row's first edge, so GCLK is the
-  // high phase of that clock and cannot glitch
-  assign eq_enable = en & step[0] & (step >= STEP_BITS'(ROW_BASE - 1)) & (step != '1);
+  // equalise held through the last bias clock
+  always_ff @(posedge seq_clk or posedge read_clear)
+    if (read_clear) eq_hold <= 1'b0;
+    else if (BIAS_CYCLES == 1) eq_hold <= start;
+    else            eq_hold <= en & (step == STEP_BITS'(ROW_BASE - 2));
 
-  sky130_fd_sc_hd__dlclkp_1 eq_gate (
+  // strobe phase
+  // The gate is open from the last bias clock to row 15, so GCLK is the high
+  // phase of the 17 clocks from the first row's edge and cannot glitch. The
+  // first pulse strobes nothing and each later one decides the row before.
+  assign phase_enable = en & (step >= STEP_BITS'(ROW_BASE - 1));
+
+  sky130_fd_sc_hd__dlclkp_1 phase_gate (
     .CLK(seq_clk),
-    .GATE(eq_enable),
-    .GCLK(eq_clk)
+    .GATE(phase_enable),
+    .GCLK(phase_clk)
   );
 
   // the gate latch holds its state while CLK is high, so a PD that stops the
-  // clock in the pulse must clear EQ here
-  assign eq = eq_clk & ~read_clear;
+  // clock in the pulse must clear the phase here
+  assign phase = phase_clk & ~read_clear;
 
-  // wordline select on the falling edges, high for the low phase of the row's
-  // first clock and the high phase of its second
-  // Each select is the AND of a group flop and an index flop, which halves the
-  // flops. Every flop is low between rows and only the selected pair rises or
-  // falls at an edge, so no select can glitch.
+  // wordline select, one falling-edge flop a row
+  // rows follow each other without a gap, so each select is its own flop to
+  // keep a decoded select from glitching as the row changes
   always_ff @(negedge seq_clk or posedge read_clear)
-    if (read_clear) begin
-      wl_group <= '0;
-      wl_index <= '0;
-    end else if (select) begin
-      wl_group <= 4'd1 << row[3:2];
-      wl_index <= 4'd1 << row[1:0];
-    end else begin
-      wl_group <= '0;
-      wl_index <= '0;
-    end
-
-  for (genvar r = 0; r < 16; r++) begin : wordline
-    assign wl_sel[r] = wl_group[r / 4] & wl_index[r % 4];
-  end
+    if (read_clear) wl_sel <= '0;
+    else if (rows)  wl_sel <= 16'd1 << step[3:0];
+    else            wl_sel <= '0;
 
   // shadow register, one clock gate for each row
-  // the row gates hang off a gate that passes only the edge that ends SAE, so
-  // their clock pins toggle once a row instead of every clock
+  // The gates run on the inverted clock, so each row loads at the falling
+  // edge half a period after the strobe that decided it. Their enables come
+  // from the rising-edge counter and settle half a period before that edge.
+  // The row gates hang off a gate that is open only in the 16 load clocks,
+  // so their clock pins stay still through the bias clocks.
+  assign loading = en & (step > STEP_BITS'(ROW_BASE) || step == '0);
+
+  sky130_fd_sc_hd__clkinv_1 load_invert (
+    .A(seq_clk),
+    .Y(seq_clk_n)
+  );
+
   sky130_fd_sc_hd__dlclkp_1 sense_gate (
-    .CLK(seq_clk),
-    .GATE(sae),
+    .CLK(seq_clk_n),
+    .GATE(loading),
     .GCLK(sense_clk)
   );
 
@@ -190,7 +185,7 @@ module gibor_seq #(
     logic load, load_clk;
     logic [15:0] bits;
 
-    assign load = sae & (row == 4'(r));
+    assign load = en & (step == STEP_BITS'(ROW_BASE + r + 1));
 
     sky130_fd_sc_hd__dlclkp_1 row_gate (
       .CLK(sense_clk),

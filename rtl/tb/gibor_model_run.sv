@@ -10,6 +10,8 @@ module gibor_model_run;
   parameter real C_SN = 83.6e-15;
   parameter real T_LATCH = 2.54e-9;
   parameter real T_WORDLINE = 3.17e-9;
+  parameter real T_STROBE = 12e-9;
+  parameter real T_GAP = 1e-9;
   parameter real T_BIAS = 0.157e-6;
   parameter real V_POR = 1.373;
   parameter real T_POR = 2.77e-6;
@@ -27,7 +29,8 @@ module gibor_model_run;
 
   gibor_model #(
     .V_BL(V_BL), .I_REF(I_REF), .R_ACC(R_ACC), .MIRROR_RATIO(MIRROR_RATIO), .C_SN(C_SN),
-    .T_LATCH(T_LATCH), .T_WORDLINE(T_WORDLINE), .T_BIAS(T_BIAS), .V_POR(V_POR), .T_POR(T_POR)
+    .T_LATCH(T_LATCH), .T_WORDLINE(T_WORDLINE), .T_STROBE(T_STROBE), .T_GAP(T_GAP), .T_BIAS(T_BIAS),
+    .V_POR(V_POR), .T_POR(T_POR)
   ) model (
     .vdd(vdd),
     .clk(clk),
@@ -43,7 +46,7 @@ module gibor_model_run;
   // checkerboard of 5 kOhm and 500 kOhm cells, the last row at 0.8 and 1.25 times the trip
   real trip;
   initial begin
-    trip = model.trip_resistance(PERIOD / 2 * 1e-9);
+    trip = model.read_trip(PERIOD / 2 * 1e-9);
     for (int i = 0; i < 256; i++) begin
       expected[i] = ((i / 16) + (i % 16)) % 2 == 0;
       if (i / 16 == 15) r_cell[i] = expected[i] ? 0.8 * trip : 1.25 * trip;
