@@ -1,22 +1,25 @@
 `timescale 1ns / 1ps
 
 module gibor_seq_harness #(
-  parameter real V_POR = 1.37
+  parameter real V_POR = 1.37,
+  parameter real T_LATCH = 2.54e-9
 );
 
   localparam int POWER_ON_CYCLES = 65536;
-  localparam int BIAS_CYCLES = 12;
-  localparam int READ_CYCLES = BIAS_CYCLES + 33;
+  localparam int BIAS_CYCLES = 7;
+  localparam int STROBES = 17;
+  localparam int READ_CYCLES = BIAS_CYCLES + STROBES;
   localparam realtime PERIOD = 50ns;
   localparam realtime WAKE_LIMIT = 3us;
+  localparam realtime EDGE = 0.1ns;
   localparam real V_MIN = 1.62;
   localparam real V_HIGH = 1.8;
 
-  // offsets into a row from the rising edge that starts its EQ pulse
-  localparam realtime IN_EQ = 10ns;
-  localparam realtime IN_WORDLINE = 35ns;
-  localparam realtime IN_SAE_HIGH = 60ns;
-  localparam realtime IN_SAE_LOW = 85ns;
+  // offsets from the rising edge of a strobe
+  localparam realtime IN_STROBE = 5ns;
+  localparam realtime IN_EQUALISE = 18ns;
+  localparam realtime AFTER_LOAD = 27ns;
+  localparam realtime IN_INTEGRATE = 40ns;
 
   real vdd = 0.0;
   logic clk = 1'b0;
@@ -26,7 +29,7 @@ module gibor_seq_harness #(
   logic por_n, ready;
   logic [255:0] word;
 
-  gibor_model #(.V_POR(V_POR)) model (
+  gibor_model #(.V_POR(V_POR), .T_LATCH(T_LATCH)) model (
     .vdd(vdd),
     .clk(clk),
     .pd(pd),
@@ -36,13 +39,22 @@ module gibor_seq_harness #(
     .word(word)
   );
 
-  logic en, eq, sae;
+  logic en, eq_hold, phase;
   logic [15:0] wl_sel;
+  logic sae, eq;
+  logic [15:0] wl;
 
   assign en = model.en;
-  assign eq = model.eq;
-  assign sae = model.sae;
+  assign eq_hold = model.eq_hold;
+  assign phase = model.phase;
   assign wl_sel = model.wl_sel;
+  assign sae = model.sae;
+  assign eq = model.eq;
+  assign wl = model.wl;
+
+  realtime t_strobe, t_gap;
+  assign t_strobe = model.T_STROBE * 1s;
+  assign t_gap = model.T_GAP * 1s;
 
   string case_name = "start";
   int failures = 0;
@@ -51,19 +63,27 @@ module gibor_seq_harness #(
   logic [255:0] previous;
   int loads [16];
   realtime load_time [16];
+  realtime select_rise [16];
   int seq_edges = 0;
-  int eq_pulses = 0;
+  int strobes = 0;
+  int holds = 0;
   realtime clk_rise = 0;
   realtime clk_fall = 0;
-  realtime eq_rise = 0;
-  realtime eq_fall = 0;
+  realtime phase_rise = 0;
+  realtime phase_fall = 0;
+  realtime hold_rise = 0;
+  realtime hold_fall = 0;
   realtime wl_rise = 0;
+  realtime wl_fall = 0;
   realtime sae_rise = 0;
   realtime en_rise = 0;
   realtime por_rise = 0;
   realtime por_fall = 0;
-  logic held_sae;
-  logic [15:0] sensed_wl_sel;
+  realtime enable_fall = 0;
+  logic [15:0] strobed_wl;
+  logic wl_on;
+
+  assign wl_on = wl != '0;
 
   // stoppable clock
   initial forever begin
@@ -81,6 +101,18 @@ module gibor_seq_harness #(
 
   function automatic bit after(input realtime from, input real cycles);
     return $realtime - from > (cycles - 0.1) * PERIOD && $realtime - from < (cycles + 0.1) * PERIOD;
+  endfunction
+
+  function automatic bit near(input realtime from, input realtime delay);
+    return $realtime - from > delay - EDGE && $realtime - from < delay + EDGE;
+  endfunction
+
+  function automatic bit at_rise();
+    return clk === 1'b1 && $realtime - clk_rise < EDGE;
+  endfunction
+
+  function automatic bit at_fall();
+    return clk === 1'b0 && $realtime - clk_fall < EDGE;
   endfunction
 
   function automatic bit aborted();
@@ -106,14 +138,15 @@ module gibor_seq_harness #(
 
   always @(negedge por_n) begin
     por_fall = $realtime;
-    #1ns check(!ready && !en && !eq && !sae && wl_sel == '0 && word === '0,
+    #1ns check(!ready && !en && !phase && !eq_hold && wl_sel == '0 && word === '0,
                "POR_N fell and READY, WORD or the read state stayed");
   end
 
   always @(posedge en) begin
     en_rise = $realtime;
-    eq_pulses = 0;
-    check(clk && $realtime - clk_rise < 1ns, "EN rose away from a rising clock edge");
+    strobes = 0;
+    holds = 0;
+    check(at_rise(), "EN rose away from a rising clock edge");
     check(pd === 1'b0 && por_n === 1'b1, "EN rose in power-down or reset");
     check(vdd >= V_MIN, $sformatf("EN rose with VDD at %0.3f V", vdd));
     #1ns check(!ready, "READY still high after a new read started");
@@ -122,78 +155,129 @@ module gibor_seq_harness #(
   always @(negedge en)
     if (!aborted()) #1ns check(ready, "EN fell without READY");
 
-  always @(wl_sel)
-    check($onehot0(wl_sel), $sformatf("wl_sel %h is not one-hot", wl_sel));
+  always @(model.sa_q)
+    check(en || model.sa_q == '0, "latch outputs not low with EN low");
 
-  always @(eq, wl_sel)
-    check(!(eq && wl_sel != '0), $sformatf("EQ high with wl_sel %h", wl_sel));
-
-  always @(posedge eq) begin
-    eq_pulses++;
-    eq_rise = $realtime;
-    check(clk && $realtime - clk_rise < 1ns, "EQ rose away from a rising clock edge");
-    check(en, "EQ rose with EN low");
+  // equalise hold through the last bias clock
+  always @(posedge eq_hold) begin
+    hold_rise = $realtime;
+    holds++;
+    check(at_rise(), "eq_hold rose away from a rising clock edge");
+    check(en && after(en_rise, BIAS_CYCLES - 1), "eq_hold not BIAS_CYCLES - 1 clocks after EN");
+    check(strobes == 0, "eq_hold rose after the first strobe");
+    #1ns check(eq, "EQ low with eq_hold high");
   end
 
-  always @(negedge eq) begin
-    eq_fall = $realtime;
-    if (!aborted()) check(after(eq_rise, 0.5), "EQ pulse not half a period");
+  always @(negedge eq_hold) begin
+    hold_fall = $realtime;
+    if (!aborted()) begin
+      check(near(hold_rise, PERIOD), "eq_hold not high for one period");
+      #1ns check(phase && strobes == 1 && near(phase_rise, 1ns), "eq_hold fell away from the first strobe");
+    end
   end
 
+  // strobe phase
+  always @(posedge phase) begin
+    strobes++;
+    check(at_rise(), "phase rose away from a rising clock edge");
+    check(en, "phase rose with EN low");
+    if (strobes == 1)
+      check(after(en_rise, BIAS_CYCLES), "first strobe not BIAS_CYCLES clocks after EN");
+    else
+      check(near(phase_rise, PERIOD), "strobes not one period apart");
+    phase_rise = $realtime;
+  end
+
+  always @(negedge phase) begin
+    phase_fall = $realtime;
+    if (!aborted()) check(at_fall() && near(phase_rise, PERIOD / 2), "phase not the high clock phase");
+  end
+
+  // sense timing of the model
   always @(posedge sae) begin
     sae_rise = $realtime;
-    sensed_wl_sel = wl_sel;
-    check($onehot(wl_sel) && after(wl_rise, 0.5), "SAE rose without a settled wordline");
-    check(clk && $realtime - clk_rise < 1ns, "SAE rose away from a rising clock edge");
+    strobed_wl = wl;
+    check(phase && at_rise(), "SAE rose away from the phase");
+    if (strobes == 1)
+      check(wl == '0, $sformatf("wordlines %h on at the first strobe", wl));
+    else
+      check($onehot(wl) && near(wl_rise, PERIOD / 2 - t_gap),
+            $sformatf("SAE rose without a wordline on for the low phase (%h)", wl));
   end
 
-  // each row is checked as it is loaded, against its cells
   always @(negedge sae)
-    if (!aborted()) begin
-      check(after(sae_rise, 1.0), "SAE not high for one period");
-      #1ns;
-      for (int r = 0; r < 16; r++)
-        if (sensed_wl_sel[r])
-          check(word[16*r +: 16] === expected[16*r +: 16],
-                $sformatf("row %0d loaded %h, cells give %h", r, word[16*r +: 16], expected[16*r +: 16]));
-    end
+    if (!aborted()) check(near(sae_rise, t_strobe + t_gap) && model.eq_phase, "SAE did not end as EQ began");
 
-  always @(posedge wl_sel[0])
-    check(after(en_rise, BIAS_CYCLES + 0.5), "first wordline not BIAS_CYCLES and a half after EN");
+  always @(negedge model.wl_enable) begin
+    enable_fall = $realtime;
+    check(near(sae_rise, t_strobe) && sae, "wordline enable fell away from T_STROBE into the strobe");
+  end
+
+  always @(posedge model.eq_phase) begin
+    check(wl == '0 && near(enable_fall, t_gap), "EQ rose with a wordline on or not T_GAP after the enable fell");
+    check(phase, "EQ rose after the phase");
+  end
+
+  always @(negedge model.eq_phase)
+    if (!aborted()) check(near(phase_fall, t_gap), "EQ did not end T_GAP after the phase");
+
+  always @(wl)
+    check($onehot0(wl), $sformatf("wordlines %h on together", wl));
+
+  always @(posedge wl_on) begin
+    wl_rise = $realtime;
+    check(!model.eq_phase && !eq_hold, "a wordline rose with EQ high");
+    check(near(phase_fall, t_gap), "a wordline rose away from the end of EQ");
+  end
+
+  always @(negedge wl_on) begin
+    wl_fall = $realtime;
+    if (!aborted()) check(near(sae_rise, t_strobe) && sae, "a wordline fell away from T_STROBE into the strobe");
+  end
 
   always @(posedge ready) begin
     check(word === expected, $sformatf("READY rose with word %h, cells give %h", word, expected));
     check(after(en_rise, READ_CYCLES), "READY not READ_CYCLES after EN");
-    check(eq_pulses == 16, $sformatf("EQ pulsed %0d times in a read", eq_pulses));
+    check(strobes == STROBES && holds == 1,
+          $sformatf("%0d strobes and %0d equalise holds in a read", strobes, holds));
     #1ns check(!en, "EN still high after READY rose");
   end
 
-  always @(posedge pd)
-    #1ns check(!en && !eq && !sae && wl_sel == '0, "EN, EQ, SAE or a wordline high after PD rose");
+  always @(posedge pd) begin
+    #1ns check(!en && !phase && !eq_hold && wl_sel == '0 && !sae && wl == '0,
+               "EN, phase, eq_hold, SAE or a wordline high 1 ns after PD rose");
+    #(t_gap) check(!eq, "EQ high T_GAP after PD rose");
+  end
 
+  // wordline selects, and the load of each row half a period after the
+  // strobe that decided it
   for (genvar r = 0; r < 16; r++) begin : wordline
     always @(posedge wl_sel[r]) begin
-      wl_rise = $realtime;
-      check(!clk && $realtime - clk_fall < 1ns && $realtime - eq_fall < 1ns,
-            $sformatf("wordline %0d rose away from the falling edge that ends EQ", r));
-      check(!sae && en, $sformatf("wordline %0d rose with SAE high or EN low", r));
+      select_rise[r] = $realtime;
+      check(at_fall() && $realtime - phase_fall < EDGE,
+            $sformatf("select %0d rose away from the falling edge that ends the phase", r));
+      check(en && after(en_rise, BIAS_CYCLES + r + 0.5), $sformatf("select %0d not in its own clock", r));
+      check(eq && wl == '0, $sformatf("select %0d rose outside EQ", r));
     end
 
     always @(negedge wl_sel[r])
-      if (!aborted()) check(after(sae_rise, 0.5), $sformatf("wordline %0d fell away from SAE", r));
+      if (!aborted()) check(at_fall() && near(select_rise[r], PERIOD), $sformatf("select %0d not one period", r));
   end
 
   always @(posedge model.sequencer.seq_clk) seq_edges++;
-
-  // row gates, judged by SAE held over the low clock phase and the wordline
-  // that was high as SAE rose
-  always @(negedge clk) held_sae = sae;
 
   for (genvar r = 0; r < 16; r++) begin : watch
     always @(posedge model.sequencer.shadow[r].load_clk) begin
       loads[r]++;
       load_time[r] = $realtime;
-      check(held_sae && sensed_wl_sel == 16'd1 << r, $sformatf("row %0d loaded outside its SAE window", r));
+      check(at_fall() && near(sae_rise, PERIOD / 2), $sformatf("row %0d loaded away from the falling edge after its strobe", r));
+      check(strobed_wl == 16'd1 << r, $sformatf("row %0d loaded after the strobe of wordlines %h", r, strobed_wl));
+      check(model.sa_q === expected[16*r +: 16],
+            $sformatf("row %0d loaded latch outputs %h, cells give %h", r, model.sa_q, expected[16*r +: 16]));
+      #1ns;
+      if (!aborted())
+        check(word[16*r +: 16] === expected[16*r +: 16],
+              $sformatf("row %0d loaded %h, cells give %h", r, word[16*r +: 16], expected[16*r +: 16]));
     end
 
     always @(word[16*r +: 16])
@@ -225,11 +309,12 @@ module gibor_seq_harness #(
   // every kilohm value appears in each row and column, and the expected word
   // is taken from the resistances against the trip for a low phase of
   // integration, never from the bits
+  // a latch slower than the strobe leaves every bit unknown
   task automatic set_cells(input logic [255:0] bits, input int mix);
-    trip = model.trip_resistance(PERIOD / 2 * 1e-9);
+    trip = model.read_trip(PERIOD / 2 * 1e-9);
     for (int i = 0; i < 256; i++) begin
       r_cell[i] = cell_value(bits[i], 3 * i + i / 16 + mix);
-      expected[i] = r_cell[i] < trip;
+      expected[i] = T_LATCH >= model.T_STROBE ? 1'bx : r_cell[i] < trip;
       if (r_cell[i] > 0.9 * trip && r_cell[i] < 1.1 * trip)
         check(0, $sformatf("cell %0d at %0.0f Ohm lies within 10 %% of the trip", i, r_cell[i]));
     end
@@ -281,12 +366,14 @@ module gibor_seq_harness #(
     end join
   endtask
 
-  task automatic await_row(input int row);
+  // strobe -1 stands for the equalise hold before the first strobe
+  task automatic await_strobe(input int strobe);
     fork begin
       fork
         begin
           wait (en === 1'b1);
-          repeat (row + 1) @(posedge eq);
+          if (strobe < 0) @(posedge eq_hold);
+          else repeat (strobe + 1) @(posedge phase);
         end
         #((READ_CYCLES + 4) * PERIOD);
       join_any
@@ -385,35 +472,42 @@ module gibor_seq_harness #(
     detail = $sformatf("%s, trip %0.1f kOhm", wake_text(wake), trip / 1e3);
   endtask
 
-  // the new cells are the inverse of the word, so that every bit of an
-  // unloaded row tells old from new
-  task automatic abort(input string name, input int row, input realtime phase, input bit stop,
-                       input logic level, output string detail);
+  // The new cells are the inverse of the word, so that every bit of an
+  // unloaded row tells old from new. Strobe k decides row k - 1, which loads
+  // half a period later.
+  task automatic abort(input string name, input int strobe, input realtime offset, input bit stop,
+                       output string detail);
     realtime wake;
     logic [255:0] aborted_word;
+    int loaded;
     case_name = name;
     pd = 1'b1;
     clocks(10);
     previous = word;
-    set_cells(~previous, row + 3);
+    set_cells(~previous, strobe + 4);
     clear_loads();
     @(posedge clk) #2ns pd = 1'b0;
-    await_row(row);
-    #(phase);
+    await_strobe(strobe);
+    #(offset);
     pd = 1'b1;
     if (stop) clk_run = 1'b0;
-    #1ns;
+    #(t_gap + 1ns);
     aborted_word = word;
-    check(!en && !sae && !eq && wl_sel == '0, "PD did not stop the read at once");
+    loaded = strobe < 0 ? 0 : offset < PERIOD / 2 ? strobe - 1 : strobe;
+    if (loaded < 0) loaded = 0;
+    check(!en && !phase && !eq_hold && !sae && !eq && wl_sel == '0, "PD did not stop the read at once");
     check(!ready, "READY high after an aborted read");
-    if (stop) check(clk === level, "CLK not stopped at the intended level");
-    for (int r = 0; r < 16; r++)
-      check(word[16*r +: 16] === (r < row ? expected[16*r +: 16] : previous[16*r +: 16]),
+    if (stop) check(clk === (offset < PERIOD / 2), "CLK not stopped at the intended level");
+    for (int r = 0; r < 16; r++) begin
+      check(word[16*r +: 16] === (r < loaded ? expected[16*r +: 16] : previous[16*r +: 16]),
             $sformatf("row %0d holds %h after the abort", r, word[16*r +: 16]));
+      check(loads[r] == (r < loaded), $sformatf("row %0d loaded %0d times before the abort", r, loads[r]));
+    end
 
     if (stop) begin
       #10us;
-      check(!eq && !en && !ready && word === aborted_word, "EQ, EN, READY or WORD moved with CLK stopped");
+      check(!phase && !eq && !en && !ready && word === aborted_word,
+            "phase, EQ, EN, READY or WORD moved with CLK stopped");
       clk_run = 1'b1;
     end
     seq_edges = 0;
@@ -421,7 +515,7 @@ module gibor_seq_harness #(
     check(seq_edges == 0 && !en && !ready && word === aborted_word, "sequencer ran in power-down after the abort");
 
     full_read(wake);
-    detail = wake_text(wake);
+    detail = $sformatf("%0d rows loaded before the abort, %s", loaded, wake_text(wake));
   endtask
 
   task automatic pd_pulse(input string name, input int row, input realtime width, output string detail);
@@ -434,8 +528,8 @@ module gibor_seq_harness #(
     @(posedge clk) #2ns pd = 1'b0;
     await_en(10 * PERIOD);
     old_finish = en_rise + READ_CYCLES * PERIOD;
-    await_row(row);
-    #(IN_WORDLINE);
+    await_strobe(row);
+    #(IN_INTEGRATE);
     pd = 1'b1;
     #(width);
     pd = 1'b0;
@@ -549,12 +643,34 @@ module gibor_seq_harness #(
     detail = $sformatf("CLK stopped for %0.3f s, %s", stopped / 1s, wake_text(wake));
   endtask
 
+  // a latch that decides after T_STROBE but before the load leaves every bit
+  // unknown in the model
+  task automatic late_latch(input string name, input logic [255:0] bits, output string detail);
+    realtime wake;
+    case_name = name;
+    check(T_LATCH >= model.T_STROBE && T_LATCH * 1s < PERIOD / 2, "T_LATCH not between T_STROBE and the load");
+    pd = 1'b1;
+    clk_run = 1'b1;
+    set_cells(bits, 5);
+    fork
+      ramp(V_HIGH, 20us);
+      begin
+        await_por(100us);
+        #10us;
+        full_read(wake);
+      end
+    join
+    check(unknown_bits(word) == 256, "a bit decided with the latch slower than the strobe");
+    detail = $sformatf("%0d unknown bits, %s", unknown_bits(word), wake_text(wake));
+  endtask
+
 endmodule
 
 module gibor_seq_tb;
 
   gibor_seq_harness main ();
   gibor_seq_harness #(.V_POR(1.2)) slow ();
+  gibor_seq_harness #(.T_LATCH(20e-9)) late ();
 
   // bits of tests/cases/permuted.txt
   localparam logic [255:0] PERMUTED = 256'h162b26d5a562c73f5ff3eefbf37c706193644295edf3052473a1a05600e08a51;
@@ -565,7 +681,7 @@ module gibor_seq_tb;
   int reported = 0;
 
   function automatic int failures();
-    return main.failures + slow.failures;
+    return main.failures + slow.failures + late.failures;
   endfunction
 
   task automatic report();
@@ -596,11 +712,13 @@ module gibor_seq_tb;
     return 1'b1;
   endfunction
 
-  // rows and clock states of the aborts
-  int abort_row [12] = '{0, 5, 9, 15, 0, 5, 9, 15, 0, 5, 9, 15};
-  realtime abort_phase [12];
-  string phase_name [12];
-  string clock_name [3] = '{"running", "stopped_low", "stopped_high"};
+  // strobes, offsets and clock states of the aborts, strobe -1 being the
+  // equalise hold
+  localparam int ABORTS = 13;
+  int abort_strobe [ABORTS] = '{-1, 0, 5, 9, 16, 0, 5, 9, 16, 0, 5, 9, 16};
+  realtime abort_offset [ABORTS];
+  string offset_name [ABORTS];
+  string clock_name [ABORTS];
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
@@ -632,24 +750,28 @@ module gibor_seq_tb;
     main.pattern_read(name, PERMUTED, 3, detail);
     report();
 
-    name = "pattern_all_programmed";
-    main.pattern_read(name, '1, 4, detail);
-    report();
-
     name = "pattern_all_blank";
     main.pattern_read(name, '0, 0, detail);
     report();
 
+    name = "pattern_all_programmed";
+    main.pattern_read(name, '1, 4, detail);
+    report();
+
     // running clock first, then stopped low and stopped high
-    abort_phase = '{main.IN_EQ, main.IN_WORDLINE, main.IN_SAE_HIGH, main.IN_SAE_LOW,
-                    main.IN_WORDLINE, main.IN_SAE_LOW, main.IN_WORDLINE, main.IN_SAE_LOW,
-                    main.IN_EQ, main.IN_SAE_HIGH, main.IN_EQ, main.IN_SAE_HIGH};
-    phase_name = '{"eq", "wordline", "sae_high", "sae_low",
-                   "wordline", "sae_low", "wordline", "sae_low",
-                   "eq", "sae_high", "eq", "sae_high"};
-    for (int k = 0; k < 12; k++) begin
-      name = $sformatf("abort_row%0d_in_%s_clock_%s", abort_row[k], phase_name[k], clock_name[k / 4]);
-      main.abort(name, abort_row[k], abort_phase[k], k >= 4, k >= 8, detail);
+    abort_offset = '{10ns, main.IN_STROBE, main.IN_EQUALISE, main.IN_INTEGRATE, main.IN_EQUALISE,
+                     main.IN_INTEGRATE, main.AFTER_LOAD, main.IN_INTEGRATE, main.AFTER_LOAD,
+                     main.IN_STROBE, main.IN_EQUALISE, main.IN_STROBE, main.IN_STROBE};
+    offset_name = '{"hold", "strobe", "equalise", "integrate", "equalise",
+                    "integrate", "after_load", "integrate", "after_load",
+                    "strobe", "equalise", "strobe", "strobe"};
+    for (int k = 0; k < ABORTS; k++) begin
+      clock_name[k] = k < 5 ? "running" : k < 9 ? "stopped_low" : "stopped_high";
+      if (abort_strobe[k] < 0)
+        name = $sformatf("abort_in_%s_clock_%s", offset_name[k], clock_name[k]);
+      else
+        name = $sformatf("abort_strobe%0d_in_%s_clock_%s", abort_strobe[k], offset_name[k], clock_name[k]);
+      main.abort(name, abort_strobe[k], abort_offset[k], k >= 5, detail);
       report();
     end
 
@@ -681,6 +803,12 @@ module gibor_seq_tb;
 
     name = "d1_clock_stopped_1s";
     main.wake_after_stop(name, random_bits(7), 1s, detail);
+    report();
+
+    name = "latch_slower_than_strobe_reads_unknown";
+    main.stop_clock();
+    late.late_latch(name, random_bits(8), detail);
+    late.stop_clock();
     report();
 
     $display("failures = %0d", failures());
