@@ -11,11 +11,11 @@ module gibor_seq_reset_tb;
   logic pd_released, pd_held;
   logic [15:0] sa_q_released, sa_q_held;
 
-  logic ready_released, en_released, sae_released, eq_released;
+  logic ready_released, en_released, eq_hold_released, phase_released;
   logic [15:0] wl_sel_released;
   logic [255:0] word_released;
 
-  logic ready_held, en_held, sae_held, eq_held;
+  logic ready_held, en_held, eq_hold_held, phase_held;
   logic [15:0] wl_sel_held;
   logic [255:0] word_held;
 
@@ -28,8 +28,8 @@ module gibor_seq_reset_tb;
     .sa_q(sa_q_released),
     .ready(ready_released),
     .en(en_released),
-    .sae(sae_released),
-    .eq(eq_released),
+    .eq_hold(eq_hold_released),
+    .phase(phase_released),
     .wl_sel(wl_sel_released),
     .word(word_released)
   );
@@ -41,8 +41,8 @@ module gibor_seq_reset_tb;
     .sa_q(sa_q_held),
     .ready(ready_held),
     .en(en_held),
-    .sae(sae_held),
-    .eq(eq_held),
+    .eq_hold(eq_hold_held),
+    .phase(phase_held),
     .wl_sel(wl_sel_held),
     .word(word_held)
   );
@@ -53,15 +53,18 @@ module gibor_seq_reset_tb;
     clk = ~clk;
   end
 
-  // latch outputs are unknown outside the strobe, so that a load at any
+  // latch outputs are unknown from each rising edge until 2 ns after a
+  // strobe, and outside the clock that follows it, so that a load at any
   // other time shows in WORD
-  always @(sae_released)
-    if (sae_released === 1'b1) #2ns sa_q_released = 16'h5a3c ^ wl_sel_released;
-    else sa_q_released = 'x;
+  always @(posedge clk) begin
+    sa_q_released = 'x;
+    #2ns if (phase_released === 1'b1) sa_q_released = 16'h5a3c ^ wl_sel_released;
+  end
 
-  always @(sae_held)
-    if (sae_held === 1'b1) #2ns sa_q_held = 16'hc3a5 ^ wl_sel_held;
-    else sa_q_held = 'x;
+  always @(posedge clk) begin
+    sa_q_held = 'x;
+    #2ns if (phase_held === 1'b1) sa_q_held = 16'hc3a5 ^ wl_sel_held;
+  end
 
   int unknown_outputs = 0;
   bit complete = 1'b1;
@@ -75,16 +78,16 @@ module gibor_seq_reset_tb;
 
   task automatic sample(input string name);
     int released, held;
-    released = unknown_bits(ready_released, 1) + unknown_bits(en_released, 1) + unknown_bits(sae_released, 1)
-             + unknown_bits(eq_released, 1) + unknown_bits(wl_sel_released, 16) + unknown_bits(word_released, 256);
-    held = unknown_bits(ready_held, 1) + unknown_bits(en_held, 1) + unknown_bits(sae_held, 1)
-         + unknown_bits(eq_held, 1) + unknown_bits(wl_sel_held, 16) + unknown_bits(word_held, 256);
+    released = unknown_bits(ready_released, 1) + unknown_bits(en_released, 1) + unknown_bits(eq_hold_released, 1)
+             + unknown_bits(phase_released, 1) + unknown_bits(wl_sel_released, 16) + unknown_bits(word_released, 256);
+    held = unknown_bits(ready_held, 1) + unknown_bits(en_held, 1) + unknown_bits(eq_hold_held, 1)
+         + unknown_bits(phase_held, 1) + unknown_bits(wl_sel_held, 16) + unknown_bits(word_held, 256);
     unknown_outputs += released + held;
     $display("%-40s %t  unknown: %0d with PD released, %0d with PD held low", name, $realtime, released, held);
     if (released + held != 0)
-      $display("  released: ready %b en %b sae %b eq %b wl_sel %h\n  held: ready %b en %b sae %b eq %b wl_sel %h",
-               ready_released, en_released, sae_released, eq_released, wl_sel_released,
-               ready_held, en_held, sae_held, eq_held, wl_sel_held);
+      $display("  released: ready %b en %b eq_hold %b phase %b wl_sel %h\n  held: ready %b en %b eq_hold %b phase %b wl_sel %h",
+               ready_released, en_released, eq_hold_released, phase_released, wl_sel_released,
+               ready_held, en_held, eq_hold_held, phase_held, wl_sel_held);
   endtask
 
   task automatic clocks(input int count);
@@ -141,11 +144,13 @@ module gibor_seq_reset_tb;
     @(posedge clk) #2ns pd_released = 1'b0;
     await_en_released(10 * PERIOD);
     #1ns sample("bias");
-    wait (eq_released === 1'b1);
-    #5ns sample("row 0 equalise");
+    wait (eq_hold_released === 1'b1);
+    #5ns sample("equalise hold");
+    @(posedge clk) #5ns sample("first strobe");
     @(negedge clk) #5ns sample("row 0 wordline");
     @(posedge clk) #5ns sample("row 0 strobe");
-    clocks(16);
+    @(negedge clk) #5ns sample("row 0 load");
+    clocks(8);
     #5ns sample("row 8");
     fork begin
       fork
@@ -167,7 +172,7 @@ module gibor_seq_reset_tb;
     // read at the end of the power-on wait with PD held low
     await_en_held(POWER_ON_CYCLES * PERIOD + 1us);
     #1ns sample("end of the power-on wait");
-    clocks(30);
+    clocks(12);
     #5ns sample("read after the wait");
     fork begin
       fork
