@@ -10,7 +10,7 @@ module activity_tb;
   logic pd = 1'b1;
   logic por_n = 1'b0;
   logic [15:0] sa_q = '0;
-  logic ready, en, sae, eq;
+  logic ready, en, eq_hold, phase;
   logic [15:0] wl_sel;
   logic [255:0] word;
 
@@ -26,22 +26,22 @@ module activity_tb;
     .sa_q(sa_q),
     .ready(ready),
     .en(en),
-    .sae(sae),
-    .eq(eq),
+    .eq_hold(eq_hold),
+    .phase(phase),
     .wl_sel(wl_sel),
     .word(word)
   );
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // sense latches resolve the selected row as SAE rises and hold it
+  // sense latches resolve the selected row as the strobe rises and hold it
   always_comb begin
     selected = '0;
     for (int r = 0; r < 16; r++)
       if (wl_sel[r]) selected |= cells[16*r +: 16];
   end
 
-  always @(posedge sae) sa_q <= #2ns selected;
+  always @(posedge phase) sa_q <= #2ns selected;
 
   task automatic fail(input string what);
     $display("activity: error: %s", what);
