@@ -1,6 +1,6 @@
 .subckt gibor_logic CLK PD POR_N
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ READY EN SAE EQ
++ READY EN PHASE EQ_HOLD
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + ERR0 ERR1 ERR2 ERR3 ERR4 ERR5 ERR6 ERR7 ERR8
 + VDD VSS
@@ -45,14 +45,14 @@ ASEQ [
 + por_n_d pd_d clk_d ]
 + [ err8_o err7_o err6_o err5_o err4_o err3_o err2_o err1_o err0_o
 + wl15_o wl14_o wl13_o wl12_o wl11_o wl10_o wl9_o wl8_o wl7_o wl6_o wl5_o wl4_o wl3_o wl2_o wl1_o wl0_o
-+ eq_o sae_o en_o ready_o ]
++ phase_o eq_hold_o en_o ready_o ]
 + gibor_seq_model
 
 * digital to analog
-ADOUT [ ready_o en_o sae_o eq_o
+ADOUT [ ready_o en_o eq_hold_o phase_o
 + wl0_o wl1_o wl2_o wl3_o wl4_o wl5_o wl6_o wl7_o wl8_o wl9_o wl10_o wl11_o wl12_o wl13_o wl14_o wl15_o
 + err0_o err1_o err2_o err3_o err4_o err5_o err6_o err7_o err8_o ]
-+ [ ready_b en_b sae_b eq_b
++ [ ready_b en_b eq_hold_b phase_b
 + wl0_b wl1_b wl2_b wl3_b wl4_b wl5_b wl6_b wl7_b wl8_b wl9_b wl10_b wl11_b wl12_b wl13_b wl14_b wl15_b
 + err0_b err1_b err2_b err3_b err4_b err5_b err6_b err7_b err8_b ]
 + gibor_logic_dac
@@ -62,8 +62,8 @@ ADOUT [ ready_o en_o sae_o eq_o
 * output buffers
 XOREADY ready_b VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
 XOEN en_b VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
-XOSAE sae_b VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_2
-XOEQ eq_b VSS VSS VDD VDD EQ sky130_fd_sc_hd__buf_2
+XOPHASE phase_b VSS VSS VDD VDD PHASE sky130_fd_sc_hd__buf_2
+XOEQH eq_hold_b VSS VSS VDD VDD EQ_HOLD sky130_fd_sc_hd__buf_2
 XOWL0 wl0_b VSS VSS VDD VDD WL0 sky130_fd_sc_hd__buf_2
 XOWL1 wl1_b VSS VSS VDD VDD WL1 sky130_fd_sc_hd__buf_2
 XOWL2 wl2_b VSS VSS VDD VDD WL2 sky130_fd_sc_hd__buf_2

@@ -14,23 +14,23 @@ RCLK CLK_S CLK 200
 RPD PD_S PD 200
 
 * macro
-XLOGIC CLK PD POR_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY EN SAE EQ
+XLOGIC CLK PD POR_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY EN PHASE EQHOLD
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + ERR0 ERR1 ERR2 ERR3 ERR4 ERR5 ERR6 ERR7 ERR8 VDD 0 gibor_logic
-XANALOG EN SAE EQ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
+XANALOG EN PHASE EQHOLD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 POR_N VDD VDD 0 gibor_analog
 
 * the chip's READY input
 XREADY READY 0 0 VDD VDD READY_IN sky130_fd_sc_hd__buf_2
 
-.tran 0.2n 9u 0 2n
+.tran 0.2n 8u 0 2n
 
 .control
-save v(vdd) v(pd) v(ready) v(en) v(sae) v(sel0) v(sel15) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) v(err8) i(vs)
+save v(vdd) v(pd) v(ready) v(en) v(xanalog.sae) v(sel0) v(sel15) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) v(err8) i(vs)
 run
 
 * waveforms for the datasheet
-wrdata wakeup_wave.txt v(vdd) v(pd) v(en) v(sel0) v(sel15) v(sae) v(ready) i(vs)
+wrdata wakeup_wave.txt v(vdd) v(pd) v(en) v(sel0) v(sel15) v(xanalog.sae) v(ready) i(vs)
 meas tran supply find v(vdd) at=5.9u
 let half = supply/2
 meas tran t_pd when v(pd)=$&half fall=1
