@@ -22,6 +22,7 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/flow.mk
+include mk/leakage.mk
 include mk/datasheet.mk
 
 # whole macro at the typical corner
