@@ -31,7 +31,7 @@ XM16 PG SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 
 * clamp replica
 XM17 VCLAMP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XM3, ratio 1
-XM18 VCLAMP VCLAMP RBL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the column clamps
+XM18 VCLAMP VCLAMP RBL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the column clamps
 XR2A RBL RB1 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ as the reference resistor, five segments
 XR2B RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XR2C RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5

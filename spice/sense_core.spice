@@ -2,17 +2,17 @@
 
 * current compare
 XMS SN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, lvt for headroom at ss_cold
-XMC SN VCLAMP BL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clamp, 0.5 um2 so its gate charge adds little to the column current when a wordline rises
+XMC SN VCLAMP BL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, weak so that its saturation current with a grounded bitline, at most about four reference currents, caps the column when the latch's tail kicks a low SN
 
 * latch reference, loaded as SN
 * REF floats at the equalised level while SN integrates, so the latch sees
 * the integrated net current alone and both inputs take the same kickback.
 XMSR REF VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off copy of the mirror unit's drain
-XMCR REF VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off copy of the clamp's drain
+XMCR REF VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off copy of the clamp's drain
 
 * equalise both inputs to VEQ and to each other
-* nmos alone, so both inputs take the same charge as EQ falls and its sign
-* is known; an lvt device still conducts at VP plus the overdrive at ss_cold
+* nmos alone, so both inputs take the same charge as EQ falls; an lvt
+* device still conducts at VP near 1.2 V at ff_hot
 XMEN SN EQ VEQ VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN REF EQ VEQ VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMXN SN EQ REF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ joins the inputs, so they leave EQ at one level whatever VEQ has reached
@@ -76,7 +76,7 @@ XMB2P Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * reference column
 XMP VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror master, one unit as in the slices
-XMC VP VCLAMP BLR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the column clamps
+XMC VP VCLAMP BLR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the column clamps
 XR1 BLR RR1 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ 50 kohm in five segments, the trip resistance
 XR2 RR1 RR2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XR3 RR2 RR3 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
@@ -91,7 +91,7 @@ XMA RA EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * The load is a plain resistor, so switching it kicks no clamp gate on VCLAMP.
 XMQT VQT ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the unit in power-down, hvt for its leakage
 XMQ0 VEQ VEQ VQT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master unit
-XMQC VEQ VCLAMP BLQ VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the reference clamp
+XMQC VEQ VCLAMP BLQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the reference clamp
 XRQ1 BLQ RQ1 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ as the reference resistor
 XRQ2 RQ1 RQ2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XRQ3 RQ2 RQ3 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
@@ -109,13 +109,13 @@ XMQ7 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMQ8 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQ9 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQS VEQ EQ RS1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load switch
-XRS1 RS1 RS2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ about 30 kohm, nine reference currents at VP
+XRS1 RS1 RS2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ about 30 kohm, nine reference currents at VEQ
 XRS2 RS2 RS3 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XRS3 RS3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 
 * power-down levels
 XMPU VP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the mirror off in power-down
-XMQL VEQ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VEQ low as every SN, so no equalise switch leaks in power-down
+XMQL VEQ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VEQ low as every SN and REF, so no equalise switch leaks in power-down
 XMBD BLR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the reference bitline at VSS
 XMQD BLQ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -124,7 +124,7 @@ XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMEIN EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the copy switch
 XMEIP EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMSIN SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight strobe switches and sixteen resets
+XMSIN SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four tails and sixteen resets
 XMSIP SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * slices
