@@ -47,7 +47,7 @@ XQB7 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQB8 VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * hysteresis
-XMH B0 DIS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shorts XRH while VDD is low, about 45 mV of hysteresis
+XMH B0 DIS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shorts XRH while VDD is good, about 50 mV of hysteresis
 
 * comparator
 * OUT is on the VA side, so it sits low while the pair is starved at low VDD.
@@ -68,14 +68,30 @@ XMK1 K K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps
 XMK2 OUT K VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice XMK1
 
 * low supply flag
-XMN3 DIS OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives two gates
+XMN3 DIS OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives four small gates
 XMP3 DIS OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nmos
 
+* low supply latch
+* A flag is set by DIS and cleared only once the detector is good and the
+* trigger sees the RC node empty. PMOS devices pass picoamps at ss, 0.7 V and
+* -40 C, so the flag is raised while VDD falls through the comparator's range
+* and the capacitor is emptied once VDD is back, when XMD has full drive.
+XML1 LOW LOWB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pair, set and reset overpower it
+XML2 LOW LOWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XML3 LOWB LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XML4 LOWB LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLS LOWB DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ set, wins over XML4 at any VDD
+XMLR1 LOW OUT R1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ reset, detector good
+XMLR2 R1 SO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ and the rc node empty
+
 * rc delay
-XRC1 VDD C1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100 $ 1.47 Mohm in two halves
-XRC2 C1 RC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XCRC RC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, 2.6 us at tt
-XMD RC DIS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the capacitor well within a dip
+* XMC cuts the resistor while the capacitor is emptied, so the reset state
+* draws no current through it and XMD never fights it.
+XMC C0 LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small beside the resistor
+XRC1 C0 C1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=120 $ 1.77 Mohm in two halves at tt
+XRC2 C1 RC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=120
+XCRC RC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.81 pF at tt, POR_N rises 1.9 us after the latch clears
+XMD RC LOW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the capacitor in a few ns at 1.2 V
 
 * schmitt trigger
 XMS1 SP RC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, limits the crossing current
@@ -86,10 +102,14 @@ XMS5 SO RC SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 p
 XMS6 SN SO VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback for the lower threshold
 
 * release gate
-XMG1 G SO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor of the trigger and the low flag
-XMG2 G DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG3 GP SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair, twice the width
-XMG4 G DIS GP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* DIS is kept beside the latch, whose weak pull-up leaves LOW near 0.2 V
+* while VDD rises through 0.6 V at sf_hot.
+XMG1 G SO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor of the trigger, the latch and the low flag
+XMG2 G LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG3 G DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG4 GP SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series stack, twice the width
+XMG5 GQ LOW GP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMG6 G DIS GQ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * output buffer
 XMO1 GB G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum first stage
@@ -113,4 +133,9 @@ Cw12 GB VSS 1f
 Cw13 SP VSS 0.5f
 Cw14 SN VSS 0.5f
 Cw15 GP VSS 0.5f
+Cw16 GQ VSS 0.5f
+Cw17 LOW VSS 1f
+Cw18 LOWB VSS 1f
+Cw19 R1 VSS 0.5f
+Cw20 C0 VSS 0.5f
 .ends por
