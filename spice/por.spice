@@ -86,10 +86,11 @@ XMLR2 R1 SO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 
 * rc delay
 * XMC cuts the resistor while the capacitor is emptied, so the reset state
-* draws no current through it and XMD never fights it.
+* draws no current through it and XMD never fights it. The resistor is one
+* segment because split in two after XMC the operating point at full VDD
+* put RC at hundreds of volts at fs_cold.
 XMC C0 LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small beside the resistor
-XRC1 C0 C1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=120 $ 1.77 Mohm in two halves at tt
-XRC2 C1 RC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=120
+XRC C0 RC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=240 $ 1.77 Mohm at tt
 XCRC RC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.81 pF at tt, POR_N rises 1.9 us after the latch clears
 XMD RC LOW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the capacitor in a few ns at 1.2 V
 
