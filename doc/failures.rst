@@ -87,3 +87,12 @@ Logic current while reading and when idle
 
 One-clock rows for the 1.5 us wake-up
    The stretch of 1.5 us needs rows of one clock, 2 + 9 + 16 + 1 clocks in all. The attempt placed the edges of each row as a delay chain of kit cells would: the strobe at the rising edge, the old wordline off and EQ on a delay d1 later, EQ for d2, then the new wordline until d1 after the next edge, with the row loaded just before d1. A copy of the marginal deck with these edges was run once at each corner on the extracted core, with d1 and d2 of 15 ns and 8 ns at ss_cold, 9 ns and 4.8 ns at tt and fs_cold, 10 ns and 5.3 ns at sf_hot and 6.3 ns and 3.4 ns at ff_hot, after the 2.4 to 1 spread of kit buffer delays between ss_cold and ff_hot. At tt, ff_hot, sf_hot and fs_cold every cell read correctly, with 580 mV to 778 mV of sense margin and at most 14.6 uA of column current. At ss_cold the latch had not decided the two programmed cells when the row was loaded, because it takes 13 ns to 16 ns there. With d1 of 20 ns at ss_cold every cell read correctly with 580 mV of margin. With d1 of 30 ns only 12 ns were left to integrate, the margin fell to 276 mV against the 300 mV row, and two cells read wrong. The latch takes about 28 ns at the crossing of ss, 1.62 V and -40 C with low resistance, while a delay chain there is no slower than at ss_cold, so no single d1 both waits for the latch at that crossing and leaves enough integration. The delay-chain block, the one-clock sequencer and the whole-macro runs were therefore not built, the two-clock timing ships, and wake_time_stretch stays at 2.40 us. A latch that decides within about 15 ns at the slow crossings would open the window.
+
+Short POR pulse after a supply dip
+   The RC capacitor was emptied only while the comparator flagged a low supply, and at 0.7 V and -40 C the comparator's pair and every PMOS device carry almost nothing, so the capacitor was only partly emptied and POR_N rose 1.03 us after a dip at ss, 1.62 V, -40 C with low resistance. A shallow dip flagged the comparator late and left the capacitor charged. The comparator now sets a latch that drives the discharge device and the release gate and clears only once the detector is good and the Schmitt trigger sees the capacitor empty, so the capacitor is emptied with full gate drive once VDD is back. The RC resistor is 20 % longer, since with low resistance and capacitance the RC delay alone was 1.2 us.
+
+POR released near 0.6 V with the latch alone
+   With the latch in place of DIS at the release gate, POR_N rose at about 0.6 V on a 2 us ramp at sf_hot, because the latch's weak pull-up left its output near 0.2 V there. The release gate takes DIS as well.
+
+False operating point of the RC resistor
+   A supply switch above an RC resistor split in two 120 um segments gave an operating point at full VDD with RC at 233 V and 1 mA into the supply at fs_cold, where the kit's voltage coefficient makes res_xhigh_po's resistance negative. The switch at the capacitor end lost about 0.8 V of headroom while the capacitor was low and lengthened the delay by 20 % at tt. The resistor is one 240 um segment below the switch, and the operating point is the true one at every corner and crossing and at 1.3 V to 1.98 V.
