@@ -95,4 +95,4 @@ POR released near 0.6 V with the latch alone
    With the latch in place of DIS at the release gate, POR_N rose at about 0.6 V on a 2 us ramp at sf_hot, because the latch's weak pull-up left its output near 0.2 V there. The release gate takes DIS as well.
 
 False operating point of the RC resistor
-   A supply switch above an RC resistor split in two 120 um segments gave an operating point at full VDD with RC at 233 V and 1 mA into the supply at fs_cold, where the kit's voltage coefficient makes res_xhigh_po's resistance negative. The switch at the capacitor end lost about 0.8 V of headroom while the capacitor was low and lengthened the delay by 20 % at tt. The resistor is one 240 um segment below the switch, and the operating point is the true one at every corner and crossing and at 1.3 V to 1.98 V.
+   A supply switch above an RC resistor split in two 120 um segments gave an operating point at full VDD with RC at 233 V and 1 mA into the supply at fs_cold, where the kit's voltage coefficient makes res_xhigh_po's resistance negative. The switch at the capacitor end lost about 0.8 V of headroom while the capacitor was low and lengthened the delay by 20 % at tt. The resistor is one 240 um segment below the switch, and the operating point is the true one at every corner and crossing, and at 1.3 V to 1.98 V at seven of them.
