@@ -36,7 +36,7 @@ XMBD BL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * drains start from the reset level and the inputs act before the
 * cross-coupled pairs; the tail's kickback reaches SN and REF alike, since
 * both float on the same load.
-XMT T SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail switch
+XMT T SAEB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail switch, hvt, off in power-down over a grounded T
 XM1 D1 SN T VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt as the mirror; 12 um2 for offset, the kit's lvt pmos matches worst
 XM2 D2 REF T VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XM1
 XM3 X1 X2 D1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled, l=0.5 where the kit's mismatch flattens
@@ -98,7 +98,7 @@ XRQ3 RQ2 RQ3 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XRQ4 RQ3 RQ4 VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XRQ5 RQ4 RQA VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XMQA RQA EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the access device
-XMQE VQS EQB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a few mV at nine reference currents
+XMQE VQS EQB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ hvt, off in power-down; a few mV at nine reference currents
 XMQ1 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master units
 XMQ2 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQ3 VEQ VEQ VQS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
