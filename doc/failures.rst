@@ -96,3 +96,27 @@ POR released near 0.6 V with the latch alone
 
 False operating point of the RC resistor
    A supply switch above an RC resistor split in two 120 um segments gave an operating point at full VDD with RC at 233 V and 1 mA into the supply at fs_cold, where the kit's voltage coefficient makes res_xhigh_po's resistance negative. The switch at the capacitor end lost about 0.8 V of headroom while the capacitor was low and lengthened the delay by 20 % at tt. The resistor is one 240 um segment below the switch, and the operating point is the true one at every corner and crossing, and at 1.3 V to 1.98 V at seven of them.
+
+Kit delay gates out of their bins at ss
+   A chain of sky130_fd_sc_hd__dlygate4sd3_1 cells was 0.28 ns a cell at ss_cold against 0.38 ns at tt, because its l=0.5, w=0.42 devices fall in model bins whose ss parameters are out of range (ngspice reports a negative Pclm and Dsub there). The strobe window of ``spice/sense_timing.spice`` is a chain of sixteen clkdlybuf4s50_1 cells, whose delay scales as expected, 0.38 ns at tt, 0.64 ns at ss_cold and 0.28 ns at ff_hot.
+
+Latch decided by its cross-coupled pairs again
+   The first pmos latch had its input sources at VDD and the strobe switches between the input drains and the cross-coupled pairs. As the switches closed, the input drains, held at VDD, shared their charge with the drains below, held at VSS, before the inputs could act. Its offset sigma through the real path was 6.2 mV with a 4 um2 lvt input pair, 5.6 mV with 8 um2 and 8.7 mV with 16 um2 (offset bench, tt, 30 samples, schematic), so a larger pair made it worse. A regular-Vt pmos pair, which matches about twice as well, did not decide within 10 ns at tt, because VDD minus VP is near its threshold. The strobe switch is now the latch's tail, so the input drains start from the reset level and the inputs act first: 3.06 mV with an 8 um2 pair and 2.59 mV with 12 um2.
+
+Nmos latch on a raised equalise level
+   To give an nfet_01v8 input pair, which matches three times better than an lvt pmos pair, its overdrive at ss_cold, VEQ was raised about 0.3 V above VP by a resistor drop in the copy. With the input pair behind strobe switches the offset through the real path was +32 mV at tt and about -55 mV at ff_hot for unmismatched slices. With a tail switch the tail's kick pulled SN and REF down by 250 mV to 480 mV at the strobe and left the pair with no overdrive, so the latch had not decided 10 ns later at tt. The raised level also took 0.3 V from the mirror unit's headroom at ss_cold and moved the trip from about 51 kOhm to 63 kOhm there. The latch has a pmos input pair at VP's level.
+
+Column current from the latch tail's kick
+   With the pmos tail, a programmed cell's SN near 0.12 V was kicked up by about 0.9 V as the strobe rose, through the channel of its fully-on input device, and the clamp passed 22.6 uA to 23.7 uA into the column at ff_hot over 20 samples. A clamp of l=1.3 in place of l=1 gave 22.0 uA, since the replica raises VCLAMP to keep the reference current and the peak ratio hardly moves. All clamps, the bias's replica included, are now w=0.42, l=2, whose larger overdrive at the reference current lowers the ratio of the grounded-bitline current to the reference current. The peak is 17.7 uA at ff_hot over 20 samples on the schematic, and the clamp stays saturated at the balance point at ss_cold.
+
+Equalise copy gated at both ends
+   The first gated copy of VP cut the supply and the access device of a ten-unit copy between pulses, so VEQ could keep its level on the units' gates. The equalise switches' charge and the copy's rising clamp source drove VEQ 260 mV up between pulses, and the clamp's gate kicked VCLAMP by 100 mV as EQ fell, which raised the column peak to 19.3 uA at ff_hot. One master unit with its own column now holds VEQ between pulses, and nine more units and a plain resistor load join it during EQ, so no clamp source moves.
+
+Equalise load against the wake-up current
+   A load of five resistor segments, about five reference currents, in place of three would save about 12 uA of the wake-up current at tt, but after a blank read at ss_cold with a 45 % high phase SN was still 100 mV above REF when EQ ended, since the load alone sinks the charge of the four sense nodes. Three segments bring SN and REF together about 3 ns before EQ ends there. The analog wake-up current at tt stays at 158 uA on the schematic against the 150 uA stretch, because the equalise time left in the high phase and this current pull against each other.
+
+Latch tail leakage in power-down
+   The latch's regular-Vt pmos tail (w=8) and the copy's supply switch leaked 0.71 uA a core at ff, 1.98 V and 85 C with their drains grounded, and pd_current read 3.35 uA against 2 uA. Both are hvt, which leaves 14 nA a core.
+
+Net named EQ in a bench
+   ngspice reads ``v(eq)`` in a control expression as the comparison operator, so a ``wrdata`` or ``meas`` on a net named EQ fails. The benches name the equalise net EQL at the top level.
