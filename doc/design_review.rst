@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. Each finding below gives the failing case, its severity, the change made and the test or run that covers it. A second reading of the plan added the cases D1 and D2. R14 to R18 come from a review of the first landing, which ran the whole configuration and four extra read cases, and R19 to R24 from a second reading of the changed plan. Every covering test named below is built and runs in CI unless its row says otherwise.
+The plan was reviewed before design work by readers who had no part in it. Each finding below gives the failing case, its severity, the change made and the test or run that covers it. A second reading of the plan added the cases D1 and D2. R14 to R18 come from a review of the first landing, which ran the whole configuration and four extra read cases, R19 to R24 from a second reading of the changed plan, R25 to R32 from a review of the second and third landings, and R33 to R38 from a reading of the plan for rows of one clock, margin reads and the drawn bias, POR and driver. Every covering test named below is built and runs in CI unless its row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R20
      - Equalising SN to VP itself lets four slices pull the shared VP from 1.21 V to 0.32 V, and a precharge to a rail makes the trip depend on the integration time.
      - serious
-     - SN is equalised to VEQ, the drain of a diode-connected copy of the reference column at ten times its current, never to VP or a rail. At five times, four sense nodes at VDD left VEQ 95 mV above VP at the end of the pulse at ss_cold in one mismatch sample.
+     - SN and its reference node REF are equalised to VEQ, a diode-connected copy of VP from master units, and to each other, never to VP or a rail.
      - ``benches/marginal.sp`` with all four columns switching the same way (sense_margin), and the model bench, whose transistor trip is found with the equalise level of this design (model_agreement).
    * - R21
      - A return device that conducts while SAE is low joins VP and SN in power-down, about 0.1 mA a core.
@@ -130,7 +130,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R22
      - wake_time and wake_time_stretch read the same figure, so a second timing would leave sense_margin testing the other one.
      - serious
-     - One timing ships, rows of two clocks, and every binding row is judged at it. The one attempt at rows of one clock, made after the model, flow and datasheet, missed at the slow crossing (``doc/failures.rst``), so nothing moved to it.
+     - One timing ships, rows of one clock, and every binding row is judged at it. Rows of two clocks shipped until the latch decided fast enough at the slow crossings (``doc/failures.rst``).
      - wakeup, marginal and bias_start at the shipped timing.
    * - R23
      - Once the core is drawn, a fault patched into ``spice/sense_core.spice`` moves nothing, a resistor strap passes LVS, and a bench under a layout fault can probe only labelled nets.
@@ -142,3 +142,73 @@ The plan was reviewed before design work by readers who had no part in it. Each 
      - serious
      - SN now starts from VEQ, the clamp is w=0.5, l=1, so its gate charge adds little when the bitline falls, the balance load's access device sits at the bitline end, and the wordline driver's weak pull-up stretches the wordline's rise to 2.0 ns to 2.9 ns, so the bitline falls over 1.2 ns to 2.2 ns. The peak is 16.6 uA at ff_hot over 20 samples with the extracted core, in the clean-clone run of commit 4a5006f. EQ never feeds a selected column.
      - ``benches/marginal.sp`` prints i_column_peak_ua (project row column_current, at most 20 uA, every corner, 20 samples).
+   * - R25
+     - Power-down at ff, 1.98 V, 85 C with WORD held: pd_current counts the analog and POR supplies only, while about 295 flops and 21 clock gates stay powered.
+     - moderate
+     - The specification's row stays on the analog blocks and array. ``scripts/logic_leakage.py`` (``make logic-leakage``, after ``make seq-flow``) simulates the routed netlist on the kit's cell netlists at ff, 1.98 V, 85 C and sums the ff Liberty's leakage, and the datasheet states both beside pd_current.
+     - ``make logic-leakage``, outside CI, with its tests in ``tests/test_logic_leakage.py``; the datasheet's power-down table.
+   * - R26
+     - The offset bench drove SN from a source that followed VP, so the kickback of four latches on the shared VP against one on SN never counted.
+     - serious
+     - Each slice's latch compares SN with its own reference node REF, loaded as SN and equalised with it, so both take the same kickback. The offset bench reads a resistor through the bitline and the access device, bisects it to the latch's trip and takes SN minus REF as the strobe rises, with SN floating.
+     - ``benches/offset.sp`` (offset_sigma, offset_sigma_stretch, latch_decision).
+   * - R27
+     - The trip of a slice near the trip moves with its three neighbours' data through the shared VP.
+     - moderate
+     - The latch's reference is the slice's own REF, not VP. The model bench prints the transistor trip of slice 0 with its neighbours blank and programmed and their difference.
+     - model bench (neighbour_shift_pct, project row neighbour_shift).
+   * - R28
+     - At ss, 1.62 V, -40 C with low resistance the NMOS-input latch took about 28 ns, past the wordline's fall, so an undecided latch saw its input reverse.
+     - moderate
+     - A pmos-input latch, whose pair sees the mirror's own gate drive, with its strobe switch as the tail. It decides a 20 mV input within 4 ns at every corner and crossing on the schematic. The wordline stays on until the strobe window ends.
+     - ``benches/offset.sp`` prints t_decide_ns (project row latch_decision, at most 8 ns, every corner); ``benches/marginal.sp`` at 45 % duty (sense_margin_duty45).
+   * - R29
+     - SAE fell on the edge that loaded WORD, leaving about 1.2 ns of hold.
+     - moderate
+     - A set-reset stage holds each slice's decision from the strobe until the next one, and the row loads at the falling edge, half a period after its strobe.
+     - seq_flow hold slack with sa_q held 1 ns after the falling edge (seq_hold_slack); wakeup at ff_hot (read_corners).
+   * - R30
+     - The equalise copy ran at ten reference currents in each core for the whole read, 154 uA of 264 uA, and was drawn with other finger widths than the master.
+     - serious
+     - VEQ is drawn from master units. One unit with its own column holds it between pulses, and nine more with a resistor load join only during EQ. Fewer load currents left SN unequalised at ss_cold with a 45 % high phase (``doc/failures.rst``), so the analog wake-up current is 158 uA at tt on the schematic against the 150 uA stretch.
+     - wakeup (stretch row wake_current_analog); marginal margins at both duty extremes.
+   * - R31
+     - After a dip to 0.7 V at ss, 1.62 V, -40 C with low resistance, the starved comparator left the RC capacitor charged and the pulse was 1.03 us.
+     - moderate
+     - A latched low-supply flag drives the discharge and a supply switch above the RC resistor, and clears only once the detector is good and the capacitor is empty.
+     - ``benches/por_fast.sp`` dip_pulse_us (project row por_dip_pulse with its goal of 1 us, every corner).
+   * - R32
+     - The duty-cycle rating rested on an uncommitted deck copy, and the model's wordline point was fitted at the five corners.
+     - moderate
+     - ``benches/marginal.sp`` takes the duty cycle as a parameter. The model bench also runs at the six crossings from ``make crossings``.
+     - project rows sense_margin_duty45 and sense_margin_duty55 at ss_cold and ff_hot; ``make crossings``.
+   * - R33
+     - Program-verify at a 10 kOhm trip needs 20 uA of reference current against the column limit.
+     - serious
+     - Not built: margin-read modes are later work.
+     - none yet.
+   * - R34
+     - Blank-verify at a 300 kOhm trip leaves too little net current for a one-clock row.
+     - serious
+     - Not built: margin-read modes are later work.
+     - none yet.
+   * - R35
+     - A dip sweep down to just under the trip gives pulses that tend to zero.
+     - serious
+     - The low-supply flag is latched until the RC capacitor is empty, and the sweep stops 50 mV under the measured falling threshold. por_fast prints the shortest pulse among dips that pull POR_N low and the shallowest such dip.
+     - ``benches/por_fast.sp`` (dip_pulse_us, dip_shallowest_v).
+   * - R36
+     - With one-clock rows the load of a row and the next strobe share an edge, the latch reset kicks a floating SN, and a wordline falling at the strobe moves SN while the latch decides.
+     - moderate
+     - Rows load at the falling edge. ``spice/sense_timing.spice`` ends SAE and the wordline enable a delay-chain window after the strobe, then starts EQ about 1 ns later, and ends EQ about 1 ns after the phase, with the wordline enable rising then, so the reset lands while EQ holds SN and no wordline is on during EQ.
+     - seq_bench order checks; wakeup at ff_hot and ss_cold (read_corners).
+   * - R37
+     - A gated equalise copy must still sink the four units' current, and 7 bias clocks leave 80 ns for VP and every SN.
+     - moderate
+     - EQ is held through the last bias clock (EQ_HOLD). The trade of equalise time against current is recorded.
+     - stretch row wake_current_analog; bias_start (bias goal 0.28 us).
+   * - R38
+     - With margin taps a strapped reference unit moves the trip inside the window.
+     - moderate
+     - Not built: margin-read modes are later work.
+     - none yet.
