@@ -2,7 +2,7 @@
 
 layout: build/gds/sense_core.gds
 
-build/gds/sense_core.gds: layout/sense_core.py
+build/gds/sense_core.gds: layout/sense_core.py layout/primitives.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/sense_core.py $@
 
