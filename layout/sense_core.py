@@ -192,23 +192,26 @@ def core(layout):
     references = resistors(sheet, reference_band, base, 7)
     for k, right in ((1, True), (2, False), (3, True), (4, False)):
         jumper(sheet, head(reference_band, right), references[k], references[k + 1])
+    for k in (0, 6):
+        strap(sheet, reference_band, references[k])
     drop(reference_band, references[1], False, "BLR", 44.6)
     drop(reference_band, references[5], True, "RA", 64.8)
     copies = resistors(sheet, copy_band, base, 7)
     for k, right in ((1, True), (2, False), (3, True), (4, False)):
         jumper(sheet, head(copy_band, right), copies[k], copies[k + 1])
+    for k in (0, 6):
+        strap(sheet, copy_band, copies[k])
     drop(copy_band, copies[1], False, "BLQ", 17.5)
     drop(copy_band, copies[5], True, "RQA", 37.5)
     loads = resistors(sheet, load_band, base, 5)
     for k, right in ((1, True), (2, False), (3, True)):
         jumper(sheet, head(load_band, right), loads[k], loads[k + 1])
+    for k in (0, 4):
+        strap(sheet, load_band, loads[k])
     drop(load_band, loads[1], False, "RS1", 71.6)
 
     # dummies and the load's foot to VSS, along the bottom and top lines to the last slice's VSS column
     ground = PITCH * 3 + place["VSS"]
-    for band in (copy_band, reference_band, load_band):
-        strap(sheet, band, references[0])
-        strap(sheet, band, references[6] if band != load_band else loads[4])
     sheet.via1(head(load_band, True), loads[3])
     for y, start in ((references[0], head(copy_band, False)), (references[6], head(copy_band, False)), (loads[3], head(load_band, True))):
         sheet.box("met2", start, y - 0.16, ground, y + 0.16)
