@@ -74,6 +74,8 @@ class Sheet:
 
 # a row of diffusion islands: tap and source-drain tracks below, gate tracks above
 # An island is a list of diffusion nets and (gate net, device) pairs; None is a series node left uncontacted.
+# A track keyed (net, tag) is a shield of that net: it is joined wherever the net's column crosses the row,
+# and it and the net's own track span every track of their channel.
 class Row:
     def __init__(self, sheet, y, kind, islands, sd, gate, span):
         self.sheet, self.sd, self.gate = sheet, sd, gate
@@ -180,9 +182,16 @@ class Row:
             self.sheet.box("met1", x - 0.16, self.ybar, x + 0.16, y)
 
     def link(self, channel, net, x):
-        self.points.setdefault((channel, net), []).append(x)
-        self.sheet.via2(x, self.track(channel, net))
-        return self.track(channel, net)
+        levels = self.sd if channel == "sd" else self.gate
+        keys = [key for key in levels if isinstance(key, tuple) and key[0] == net]
+        if net in levels or (channel == "sd" and net == self.tap):
+            keys.append(net)
+        if not keys:
+            raise ValueError(f"{self.sheet.cell.name}: {net} has no {channel} track")
+        for key in keys:
+            self.points.setdefault((channel, key), []).append(x)
+            self.sheet.via2(x, self.track(channel, key))
+        return [self.track(channel, key) for key in keys]
 
     def reach(self, channel, net, x):
         self.points[(channel, net)].append(x)
@@ -195,12 +204,17 @@ class Row:
                 self.connect("sd", self.tap, x, stub=False)
 
         # tracks; two nets share one only where their spans stay apart
-        used = {}
+        used, extent = {}, {}
+        for (channel, net), xs in self.points.items():
+            if not isinstance(net, tuple) and not (channel == "sd" and net == self.tap and net not in self.sd):
+                extent[channel] = (min([*xs, *extent.get(channel, ())]), max([*xs, *extent.get(channel, ())]))
         for (channel, net), xs in self.points.items():
             y = self.track(channel, net)
             low, high = min(xs) - 0.25, max(xs) + 0.25
             if channel == "sd" and net == self.tap and net not in self.sd:
                 low, high = min(low, self.span[0]), max(high, self.span[1])
+            if isinstance(net, tuple) or any(isinstance(key, tuple) and key[0] == net for side, key in self.points if side == channel):
+                low, high = min(low, extent[channel][0] - 0.25), max(high, extent[channel][1] + 0.25)
             for other, (a, b) in used.get(y, {}).items():
                 if low < b + 0.3 and a < high + 0.3:
                     raise ValueError(f"{self.sheet.cell.name}: {net} and {other} share a track at y={y:.3f} ({low:.2f}-{high:.2f}, {a:.2f}-{b:.2f})")
@@ -210,7 +224,7 @@ class Row:
 
 # met3 column at x through the tracks of net in [(row, channel)]
 def link(sheet, net, x, ends, top=None):
-    ys = [row.link(channel, net, x) for row, channel in ends]
+    ys = [y for row, channel in ends for y in row.link(channel, net, x)]
     if top is not None:
         ys.append(top)
     sheet.column(x, min(ys), max(ys), net)

@@ -32,23 +32,25 @@ def slice_cell(layout):
     strap(sheet, band, lines[6])
 
     # latch, two mirrored halves about the slice's centre
+    # The cross-coupled gate tracks lie between two SAEB tracks, so the strobe reaches X1 and X2 alike.
     latch_n = Row(sheet, lines[-1] + 1.2, "n", [
         (7.56, "XMR1", ["D1", ("SAEB", "XMR1"), "VSS", ("SAEB", "XMR1"), "X1"]),
         (10.28, "XM5", ["X1", ("X2", "XM5"), "VSS", ("X2", "XM5"), "X1"]),
         (14.1, "XM5", ["X2", ("X1", "XM5"), "VSS", ("X1", "XM5"), "X2"]),
         (17.52, "XMR1", ["X2", ("SAEB", "XMR1"), "VSS", ("SAEB", "XMR1"), "D2"]),
-    ], {"X1": 0, "X2": 0, "D1": 1, "D2": 1}, {"SAEB": 0, "X2": 1, "X1": 2}, span)
+    ], {"X1": 0, "X2": 0, "D1": 1, "D2": 1}, {"SAEB": 0, "X2": 1, "X1": 2, ("SAEB", 1): 3}, span)
     latch_p = Row(sheet, latch_n.top + 0.4, "p", [
         (8.43, "XM3", ["D1", ("X2", "XM3"), "X1", ("X2", "XM3"), "D1"]),
         (11.85, "XMT", ["T", ("SAEB", "XMT"), "VDD", ("SAEB", "XMT"), "T", ("SAEB", "XMT"), "VDD", ("SAEB", "XMT"), "T"]),
         (15.95, "XM3", ["D2", ("X1", "XM3"), "X2", ("X1", "XM3"), "D2"]),
-    ], {"D1": 0, "D2": 0, "X1": 1, "X2": 1, "T": 2}, {"SAEB": 0, "X2": 1, "X1": 2}, span)
+    ], {"D1": 0, "D2": 0, "X1": 1, "X2": 1, "T": 2}, {"SAEB": 0, "X2": 1, "X1": 2, ("SAEB", 1): 3}, span)
 
     # input pair, two islands in common centroid that mirror each other with SN and REF exchanged
+    # D1 and D2 lie between two tail tracks, and the input tracks between two VDD shields.
     pair = ["D1", ("SN", "XM1"), "T", ("REF", "XM1"), "D2", ("REF", "XM1"), "T", ("SN", "XM1"),
             "D1", ("SN", "XM1"), "T", ("REF", "XM1"), "D2"]
     inputs = Row(sheet, latch_p.top + 0.4, "p", [(3.42, "XM1", pair), (13.8, "XM1", pair)],
-                 {"T": 0, "D1": 1, "D2": 2}, {"REF": 0, "SN": 1}, span)
+                 {"T": 0, "D1": 1, "D2": 2, ("T", 1): 3}, {("VDD", 0): 0, "REF": 1, "SN": 2, ("VDD", 1): 3}, span)
 
     # set-reset stage and output buffer, with the equalise and power-down switches uppermost
     logic_p = Row(sheet, inputs.top + 0.4, "p", [
@@ -67,7 +69,7 @@ def slice_cell(layout):
         (17.89, "XN1", ["VSS", ("X2", "XN1"), "QH", ("ENB", "XN1"), "VSS", ("QL", "XN1"), "QH"]),
         (21.3, "XMB1N", ["QB", ("QH", "XMB1N"), "VSS"]),
         (23.33, "XMB2N", ["Q", ("QB", "XMB2N"), "VSS"]),
-    ], {"SN": 0, "BL": 0, "QH": 0, "REF": 1, "RL1": 1, "QB": 1, "VEQ": 2, "QL": 2, "Q": 2},
+    ], {"SN": 0, "BL": 0, "QH": 0, "VEQ": 1, "RL1": 1, "QB": 1, "REF": 2, "QL": 2, "Q": 2},
         {"ENB": 0, "EQ": 1, "X1": 2, "X2": 2, "QH": 3, "QL": 4, "VSS": 5, "QB": 5}, span)
     height = logic_n.top + 0.3
 
@@ -83,7 +85,8 @@ def slice_cell(layout):
     for net, x in (("D1", 7.6), ("D2", 19.4)):
         link(sheet, net, x, [(latch_n, "sd"), (latch_p, "sd"), (inputs, "sd")])
     for net, x in (("X1", 9.3), ("X2", 17.7)):
-        link(sheet, net, x, [(latch_n, "sd"), (latch_n, "gate"), (latch_p, "sd"), (latch_p, "gate"), (logic_p, "gate"), (logic_n, "gate")])
+        link(sheet, net, x, [(latch_n, "sd"), (latch_n, "gate"), (latch_p, "sd"), (latch_p, "gate"),
+                             (logic_p, "gate"), (logic_n, "gate")])
     for x in (11.9, 15.1):
         link(sheet, "T", x, [(latch_p, "sd"), (inputs, "sd")])
     for net, x in (("QL", 6.0), ("QH", 21.0), ("QB", 22.8)):
@@ -95,9 +98,11 @@ def slice_cell(layout):
     # couple into both alike.
     pins = [("BL", 3.1), ("EQ", 5.1), ("VEQ", 11.9), ("SN", 12.7), ("SAEB", 13.5), ("REF", 14.3), ("VEQ", 15.1),
             ("ENB", 16.5), ("Q", 24.1), ("VSS", 25.3), ("VDD", 26.2)]
-    ends = {"BL": [(logic_n, "sd")], "EQ": [(logic_n, "gate")], "VEQ": [(logic_n, "sd")], "SN": [(inputs, "gate"), (logic_n, "sd")],
-            "SAEB": [(latch_n, "gate"), (latch_p, "gate")], "REF": [(inputs, "gate"), (logic_n, "sd")], "ENB": [(logic_p, "gate"), (logic_n, "gate")],
-            "Q": [(logic_p, "sd"), (logic_n, "sd")], "VSS": [(latch_n, "sd"), (logic_n, "sd")], "VDD": [(latch_p, "sd"), (inputs, "sd"), (logic_p, "sd")]}
+    ends = {"BL": [(logic_n, "sd")], "EQ": [(logic_n, "gate")], "VEQ": [(logic_n, "sd")],
+            "SN": [(inputs, "gate"), (logic_n, "sd")], "SAEB": [(latch_n, "gate"), (latch_p, "gate")],
+            "REF": [(inputs, "gate"), (logic_n, "sd")], "ENB": [(logic_p, "gate"), (logic_n, "gate")],
+            "Q": [(logic_p, "sd"), (logic_n, "sd")], "VSS": [(latch_n, "sd"), (logic_n, "sd")],
+            "VDD": [(latch_p, "sd"), (inputs, "sd"), (inputs, "gate"), (logic_p, "sd")]}
     for net, x in pins:
         link(sheet, net, x, ends[net], height)
     for row in (latch_n, latch_p, inputs, logic_p, logic_n):
@@ -131,7 +136,7 @@ def core(layout):
         (middle - 1.54, "XMC", ["BLR", ("VCLAMP", "XMC"), "VP"]),
         (25.46, "XMC", ["BLQ", ("VCLAMP", "XMC"), "VEQ"]),
         (6.7, "XMIN", ["ENB", ("EN", "XMIN"), "VSS"]),
-        (8.73, "XMSIN", ["SAEB", ("SAE", "XMSIN"), "VSS", ("SAE", "XMSIN"), "SAEB"]),
+        (PITCH / 2 - 0.96, "XMSIN", ["SAEB", ("SAE", "XMSIN"), "VSS", ("SAE", "XMSIN"), "SAEB"]),
         (18.2, "XMQL", ["BLQ", ("ENB", "XMQL"), "VSS"]),
         (34.5, "XMA", ["RQA", ("EN", "XMA"), "VSS"]),
         (45.5, "XMQL", ["BLR", ("ENB", "XMQL"), "VSS"]),
@@ -146,7 +151,8 @@ def core(layout):
 
     # mirror in common centroid, each slice unit paired with its off copy on REF, dummies at both ends
     # The sense node tracks run the length of the row, so each slice's pair lies between two VDD shields, and a
-    # VDD strip stands between the facing drains of neighbouring islands. No slice's SN then couples into another's REF.
+    # VDD strip stands between the facing drains of neighbouring islands. No slice's SN then couples into another's
+    # REF.
     dummy = unit("VDD", ("VDD", "VDD"), "VDD")
     outer = lambda k: [f"SN{k}", ("VP", "XMP"), "VDD", ("VDD", "XMP"), f"REF{k}"]
     inner = lambda k: [f"REF{k}", ("VDD", "XMP"), "VDD", ("VP", "XMP"), f"SN{k}"]
@@ -155,12 +161,11 @@ def core(layout):
     islands += [
         (1.0, "XMPU", ["VP", ("EN", "XMPU"), "VDD"]),
         (3.03, "XMIP", ["ENB", ("EN", "XMIP"), "VDD"]),
-        (5.06, "XMSIP", ["SAEB", ("SAE", "XMSIP"), "VDD", ("SAE", "XMSIP"), "SAEB", ("SAE", "XMSIP"), "VDD", ("SAE", "XMSIP"), "SAEB"]),
+        (8.0, "XMSIP", ["SAEB", ("SAE", "XMSIP"), "VDD", ("SAE", "XMSIP"), "SAEB", ("SAE", "XMSIP"), "VDD", ("SAE", "XMSIP"), "SAEB"]),
         (98.5, "XMIP", ["EQB", ("EQ", "XMIP"), "VDD"]),
     ]
-    shields = [f"shield{k}" for k in range(5)]
-    sources = {"ENB": 1, "SAEB": 2, "EQB": 1, "VP": 13}
-    sources.update({shield: 3 * k for k, shield in enumerate(shields)})
+    sources = {"ENB": 1, "SAEB": 4, "EQB": 1, "VP": 13}
+    sources.update({("VDD", k): 3 * k for k in range(5)})
     sources.update({f"{net}{k}": 3 * k + side for k in range(4) for side, net in ((1, "SN"), (2, "REF"))})
     mirror = Row(sheet, clamp.top + 0.4, "p", islands, sources, {"VP": 0, "EN": 0, "EQ": 0, "VDD": 1, "SAE": 1}, span)
     for i in range(10):
@@ -168,7 +173,8 @@ def core(layout):
         sheet.box("met1", gap - 0.07, mirror.ytap, gap + 0.07, mirror.y0 + mirror.wmax)
 
     # equalise level from the master's unit, the always-on unit among the nine gated ones, dummies at both ends
-    order = [dummy] + [unit("VEQ", ("VEQ", "VEQ"), "VQS")] * 4 + [unit("VEQ", ("VEQ", "VEQ"), "VQT")] + [unit("VEQ", ("VEQ", "VEQ"), "VQS")] * 5 + [dummy]
+    gated, held = unit("VEQ", ("VEQ", "VEQ"), "VQS"), unit("VEQ", ("VEQ", "VEQ"), "VQT")
+    order = [dummy] + [gated] * 4 + [held] + [gated] * 5 + [dummy]
     islands = [(middle + 6.22 * (i - 5.5) - 2.81, "XMP", parts) for i, parts in enumerate(order)]
     islands += [
         (13.5, "XMQT", ["VQT", ("ENB", "XMQT"), "VDD", ("ENB", "XMQT"), "VQT"]),
@@ -213,16 +219,19 @@ def core(layout):
     # dummies and the load's foot to VSS, along the bottom and top lines to the last slice's VSS column
     ground = PITCH * 3 + place["VSS"]
     sheet.via1(head(load_band, True), loads[3])
-    for y, start in ((references[0], head(copy_band, False)), (references[6], head(copy_band, False)), (loads[3], head(load_band, True))):
+    rails = ((references[0], head(copy_band, False)), (references[6], head(copy_band, False)), (loads[3], head(load_band, True)))
+    for y, start in rails:
         sheet.box("met2", start, y - 0.16, ground, y + 0.16)
         sheet.via2(ground, y)
     sheet.column(ground, height, references[6], "VSS")
 
-    # slices up to the clamp row, SN and REF straight on to the mirror
+    # slices up to the clamp row, SN and REF straight on to the mirror, the VEQ columns beside them on to the
+    # equalise level as quiet shields
     for k in range(4):
         supply = [(mirror, "sd"), (equalise, "sd")] + ([(mirror, "gate"), (equalise, "gate")] if k in (0, 2) else [])
-        ends = {"BL": [(clamp, "sd")], "EQ": [(clamp, "gate")], "VEQ": [(clamp, "sd")], "SAEB": [(clamp, "sd")], "ENB": [(clamp, "sd")],
-                "VSS": [(clamp, "sd"), (clamp, "gate")], "VDD": supply, "SN": [(clamp, "sd"), (mirror, "sd")], "REF": [(clamp, "sd"), (mirror, "sd")]}
+        ends = {"BL": [(clamp, "sd")], "EQ": [(clamp, "gate")], "VEQ": [(clamp, "sd"), (equalise, "sd"), (equalise, "gate")],
+                "SAEB": [(clamp, "sd")], "ENB": [(clamp, "sd")], "VSS": [(clamp, "sd"), (clamp, "gate")], "VDD": supply,
+                "SN": [(clamp, "sd"), (mirror, "sd")], "REF": [(clamp, "sd"), (mirror, "sd")]}
         for net, x in pins:
             name = f"{net}{k}" if net in ("BL", "SN", "REF", "Q") else net
             if net == "Q":
@@ -231,33 +240,29 @@ def core(layout):
                 link(sheet, name, PITCH * k + x, ends[net], height - 0.2)
 
     # reference and equalise nodes, inverters
+    # The strobe inverter stands on the first slice's centre line, so SAE and SAEB pass SN0 and REF0 alike.
     link(sheet, "VP", 55.0, [(clamp, "sd"), (mirror, "sd"), (mirror, "gate")])
-    link(sheet, "VEQ", 54.1, [(clamp, "sd"), (equalise, "sd"), (equalise, "gate")])
     link(sheet, "EN", 6.3, [(clamp, "gate"), (mirror, "gate")])
     link(sheet, "ENB", 7.3, [(clamp, "sd"), (clamp, "gate"), (mirror, "sd"), (equalise, "gate")])
-    link(sheet, "SAE", 8.3, [(clamp, "gate"), (mirror, "gate")])
-    link(sheet, "SAEB", 9.3, [(clamp, "sd"), (mirror, "sd")])
+    link(sheet, "SAE", 10.3, [(clamp, "gate"), (mirror, "gate")])
+    link(sheet, "SAEB", PITCH / 2, [(clamp, "sd"), (mirror, "sd")])
+    clamp.reach("gate", "SAE", PITCH - 10.3)
+    mirror.reach("sd", "SAEB", PITCH - 8.0)
     link(sheet, "EQ", 99.0, [(clamp, "gate"), (mirror, "gate")])
     link(sheet, "EQB", 99.8, [(clamp, "sd"), (mirror, "sd"), (equalise, "gate")])
 
-    # SN and REF tracks of the mirror drawn to one length, shields over all of them
+    # SN and REF tracks of the mirror drawn to one length
     for k in range(4):
         nets = sorted((f"SN{k}", f"REF{k}"), key=lambda net: max(mirror.points[("sd", net)]) - min(mirror.points[("sd", net)]))
         short, long = (mirror.points[("sd", net)] for net in nets)
         extra = (max(long) - min(long)) - (max(short) - min(short))
         mirror.reach("sd", nets[0], max(short) + extra if max(long) > max(short) else min(short) - extra)
-    reach = [x for k in range(4) for net in ("SN", "REF") for x in mirror.points[("sd", f"{net}{k}")]]
-    for shield in shields:
-        for x in (PITCH * k + place["VDD"] for k in range(3)):
-            mirror.link("sd", shield, x)
-        mirror.reach("sd", shield, min(reach) - 0.5)
-        mirror.reach("sd", shield, max(reach) + 0.5)
     for row in (clamp, mirror, equalise):
         row.finish()
 
     # labels
-    for net, x, row, channel in (("VP", 55.0, clamp, "sd"), ("VEQ", 54.1, clamp, "sd"), ("BLR", 44.6, clamp, "sd"),
-                                 ("EN", 6.3, clamp, "gate"), ("SAE", 8.3, clamp, "gate"), ("EQ", 99.0, clamp, "gate"),
+    for net, x, row, channel in (("VP", 55.0, clamp, "sd"), ("VEQ", place["VEQ"], clamp, "sd"), ("BLR", 44.6, clamp, "sd"),
+                                 ("EN", 6.3, clamp, "gate"), ("SAE", 10.3, clamp, "gate"), ("EQ", 99.0, clamp, "gate"),
                                  ("VSS", place["VSS"], clamp, "sd"), ("VDD", place["VDD"], mirror, "sd")):
         sheet.label("met2", net, x, row.track(channel, net))
     sheet.label("met2", "VCLAMP", min(clamp.points[("gate", "VCLAMP")]), clamp.track("gate", "VCLAMP"))
