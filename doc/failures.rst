@@ -87,3 +87,9 @@ Logic current while reading and when idle
 
 One-clock rows for the 1.5 us wake-up
    The stretch of 1.5 us needs rows of one clock, 2 + 9 + 16 + 1 clocks in all. The attempt placed the edges of each row as a delay chain of kit cells would: the strobe at the rising edge, the old wordline off and EQ on a delay d1 later, EQ for d2, then the new wordline until d1 after the next edge, with the row loaded just before d1. A copy of the marginal deck with these edges was run once at each corner on the extracted core, with d1 and d2 of 15 ns and 8 ns at ss_cold, 9 ns and 4.8 ns at tt and fs_cold, 10 ns and 5.3 ns at sf_hot and 6.3 ns and 3.4 ns at ff_hot, after the 2.4 to 1 spread of kit buffer delays between ss_cold and ff_hot. At tt, ff_hot, sf_hot and fs_cold every cell read correctly, with 580 mV to 778 mV of sense margin and at most 14.6 uA of column current. At ss_cold the latch had not decided the two programmed cells when the row was loaded, because it takes 13 ns to 16 ns there. With d1 of 20 ns at ss_cold every cell read correctly with 580 mV of margin. With d1 of 30 ns only 12 ns were left to integrate, the margin fell to 276 mV against the 300 mV row, and two cells read wrong. The latch takes about 28 ns at the crossing of ss, 1.62 V and -40 C with low resistance, while a delay chain there is no slower than at ss_cold, so no single d1 both waits for the latch at that crossing and leaves enough integration. The delay-chain block, the one-clock sequencer and the whole-macro runs were therefore not built, the two-clock timing ships, and wake_time_stretch stays at 2.40 us. A latch that decides within about 15 ns at the slow crossings would open the window.
+
+Systematic latch offset in the redrawn core
+   The first drawing of the tail-switched latch gave 31.2 mV of offset on the extracted core with no mismatch (offset bench at tt, ``--samples 0``), against 1.1 mV on the schematic. D1's track lay beside the tail node and D2's beside VDD (2.6 fF and 1.4 fF to the tail), X2's gate track lay beside SAEB and X1's did not, the strobe inverter's columns ran beside SN0 alone, and REF's gate track lay nearer the tail diffusion than SN's. D1 and D2 now lie between two tail tracks, the cross-coupled gate tracks between two SAEB tracks and the input tracks between two VDD shields. The strobe inverter stands on the first slice's centre line, and a VEQ column rises beside each SN and REF column. The offset is now 0.62 mV.
+
+Sense nodes coupled between slices
+   In the mirror row each slice's REF track ran beside the next slice's SN track along the whole row, and the facing drains of neighbouring islands belonged to different slices, which put 3.3 fF to 4.1 fF between the REF of one slice and the SN of the next. A programmed neighbour would then have moved a floating REF by about 15 mV. Each slice's SN and REF pair now lies between two VDD shield tracks, a VDD strip stands in each gap between mirror islands, and no coupling between slices exceeds 0.23 fF.
