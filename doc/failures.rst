@@ -1,5 +1,4 @@
 Design failures
-===============
 
 Each failure met in design is kept here with its cause and fix.
 
@@ -120,3 +119,8 @@ Latch tail leakage in power-down
 
 Net named EQ in a bench
    ngspice reads ``v(eq)`` in a control expression as the comparison operator, so a ``wrdata`` or ``meas`` on a net named EQ fails. The benches name the equalise net EQL at the top level.
+Systematic latch offset in the redrawn core
+   The first drawing of the tail-switched latch gave 31.2 mV of offset on the extracted core with no mismatch (offset bench at tt, ``--samples 0``), against 1.1 mV on the schematic. D1's track lay beside the tail node and D2's beside VDD (2.6 fF and 1.4 fF to the tail), X2's gate track lay beside SAEB and X1's did not, the strobe inverter's columns ran beside SN0 alone, and REF's gate track lay nearer the tail diffusion than SN's. D1 and D2 now lie between two tail tracks, the cross-coupled gate tracks between two SAEB tracks and the input tracks between two VDD shields. The strobe inverter stands on the first slice's centre line, and a VEQ column rises beside each SN and REF column. The offset is now 0.62 mV.
+
+Sense nodes coupled between slices
+   In the mirror row each slice's REF track ran beside the next slice's SN track along the whole row, and the facing drains of neighbouring islands belonged to different slices, which put 3.3 fF to 4.1 fF between the REF of one slice and the SN of the next. A programmed neighbour would then have moved a floating REF by about 15 mV. Each slice's SN and REF pair now lies between two VDD shield tracks, a VDD strip stands in each gap between mirror islands, and no coupling between slices exceeds 0.23 fF.
