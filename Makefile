@@ -34,12 +34,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run, and either failing fails the target
+# both configurations run side by side, each printed when both are done, and
+# either failing fails the target
 signoff: build
-	status=0; \
-	$(SIGNOFF) run signoff/sense_core.toml || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	exit $$status
+	@mkdir -p build/logs
+	( $(SIGNOFF) run signoff/sense_core.toml > build/logs/signoff_sense_core.log 2>&1; \
+	  echo $$? > build/logs/signoff_sense_core.status ) & \
+	( $(SIGNOFF) run $(CONFIG) > build/logs/signoff_gibor.log 2>&1; \
+	  echo $$? > build/logs/signoff_gibor.status ); \
+	wait; \
+	cat build/logs/signoff_sense_core.log build/logs/signoff_gibor.log; \
+	test "$$(cat build/logs/signoff_sense_core.status)" = 0 && \
+	  test "$$(cat build/logs/signoff_gibor.status)" = 0
 
 array:
 	$(PYTHON) scripts/af_array.py > spice/af_array.spice

@@ -72,8 +72,9 @@ XLB VCLAMPB EN_B TOPB VDDB 0 macro_load
 * every node starts at 0 V, so the beta multiplier must start on its own
 tran 0.5n 3.5u 0 0.5n uic
 
-* final values with EN high, the core carrying fifteen times the reference current,
-* once in its reference column, once in each slice and ten times in the copy of VP
+* final values with EN high, the core carrying six times the reference current,
+* once in its reference column, once in each slice and once in the always-on
+* unit of the equalise level; EQ is low, so its other nine units are off
 meas tran i_fin_a avg i(VRA) from=2u to=2.5u
 meas tran i_fin_b avg i(VRB) from=2u to=2.5u
 meas tran v_fin_a avg v(XLA.XSC0.BLR) from=2u to=2.5u
@@ -107,7 +108,7 @@ meas tran t_in_b when band_b=0 cross=last from=0 to=2.5u
 let t_settle_a_us = (t_in_a - t_en)*1e6
 let t_settle_b_us = (t_in_b - t_up)*1e6
 let t_settle_us = max(t_settle_a_us, t_settle_b_us)
-let i_ref_ua = i_fin_a*1e6/15
+let i_ref_ua = i_fin_a*1e6/6
 let v_bl_mv = v_fin_a*1e3
 let v_ds_clamp_mv = (v_vp_a - v_fin_a)*1e3
 let v_rep_mv = v_rep_a*1e3

@@ -48,16 +48,19 @@ RS VSUP VDD 1
 CS VDD 0 100p
 
 * logic drive at 20 MHz with the shipped one-clock rows
-* EN rises at 100 ns, EQ_HOLD covers the last of seven bias clocks, and the
-* phase runs from the first row clock at t0. Row r is selected from the
-* falling edge of clock r to that of clock r+1, is strobed at the rising edge
-* of clock r+1 and loaded at its falling edge. duty sets the high phase.
+* EN is high from the start, so that the operating point holds the settled
+* bias; the first row after the seven bias clocks is read by the wakeup
+* bench. EQ_HOLD is high until the phase runs from the first row clock at t0.
+* Row r is selected from the falling edge of clock r to that of clock r+1,
+* is strobed at the rising edge of clock r+1 and loaded at its falling edge.
+* duty sets the high phase. Against a start-up of the bias from EN the margin
+* moved by 0.2 mV at tt, and the run took a third of the time.
 .param duty=0.5
 .param tr=0.3n
-.param t0=450n
+.param t0=50n
 .param th={duty*50n}
-VEN EN_S 0 pwl(0 0 100n 0 {100n+tr} {vdd})
-VEQH EQH_S 0 pwl(0 0 {t0-50n} 0 {t0-50n+tr} {vdd} {t0} {vdd} {t0+tr} 0)
+VEN EN_S 0 {vdd}
+VEQH EQH_S 0 pwl(0 {vdd} {t0} {vdd} {t0+tr} 0)
 VPH PH_S 0 pwl(0 0
 + {t0} 0 {t0+tr} {vdd} {t0+th} {vdd} {t0+th+tr} 0
 + {t0+50n} 0 {t0+50n+tr} {vdd} {t0+50n+th} {vdd} {t0+50n+th+tr} 0
@@ -134,12 +137,14 @@ Cq0 Q0 0 10f
 Cq1 Q1 0 10f
 Cq2 Q2 0 10f
 Cq3 Q3 0 10f
-.tran 0.1n 760n 0 0.5n
+* a 1 ns step ceiling moved the margin by 0.03 mV against 0.5 ns, and ran a
+* quarter faster
+.tran 0.1n 360n 0 1n
 
 .control
 save v(vdd) v(q0) v(q1) v(q2) v(q3) v(sae) v(eql) v(wlen) v(xdut.vp) v(xdut.veq) v(xdut.sn0) v(xdut.sn1) v(xdut.sn2) v(xdut.sn3) v(xdut.ref0) v(xdut.ref1) v(xdut.ref2) v(xdut.ref3) i(vib0) i(vib1) i(vib2) i(vib3) v(wla) v(wlb) v(wlc) v(ph)
 run
-meas tran vsup find v(vdd) at=440n
+meas tran vsup find v(vdd) at=40n
 let half = vsup/2
 
 * strobes of rows a to c, the second to fourth rises of SAE
@@ -171,10 +176,10 @@ let margin_c = min(min(dv_500k_c0_mv, dv_500k_c1_mv), min(dv_500k_c2_mv, dv_500k
 let margin_mv = min(min(margin_a, margin_b), margin_c)
 
 * peak column current over the whole read
-meas tran ipk0 max i(vib0) from=400n to=760n
-meas tran ipk1 max i(vib1) from=400n to=760n
-meas tran ipk2 max i(vib2) from=400n to=760n
-meas tran ipk3 max i(vib3) from=400n to=760n
+meas tran ipk0 max i(vib0) from=0 to=360n
+meas tran ipk1 max i(vib1) from=0 to=360n
+meas tran ipk2 max i(vib2) from=0 to=360n
+meas tran ipk3 max i(vib3) from=0 to=360n
 let i_column_peak_ua = 1e6*max(max(ipk0, ipk1), max(ipk2, ipk3))
 
 * latch outputs at each load edge, rows b and e programmed

@@ -112,15 +112,25 @@ Equalise copy gated at both ends
    The first gated copy of VP cut the supply and the access device of a ten-unit copy between pulses, so VEQ could keep its level on the units' gates. The equalise switches' charge and the copy's rising clamp source drove VEQ 260 mV up between pulses, and the clamp's gate kicked VCLAMP by 100 mV as EQ fell, which raised the column peak to 19.3 uA at ff_hot. One master unit with its own column now holds VEQ between pulses, and nine more units and a plain resistor load join it during EQ, so no clamp source moves.
 
 Equalise load against the wake-up current
-   A load of five resistor segments, about five reference currents, in place of three would save about 12 uA of the wake-up current at tt, but after a blank read at ss_cold with a 45 % high phase SN was still 100 mV above REF when EQ ended, since the load alone sinks the charge of the four sense nodes. Three segments bring SN and REF together about 3 ns before EQ ends there. The analog wake-up current at tt stays at 158 uA on the schematic against the 150 uA stretch, because the equalise time left in the high phase and this current pull against each other.
+   A load of five resistor segments, about five reference currents, in place of three would save about 12 uA of the wake-up current at tt, but after a blank read at ss_cold with a 45 % high phase SN was still 100 mV above REF when EQ ended, since the load alone sinks the charge of the four sense nodes. Three segments bring SN and REF together about 3 ns before EQ ends there. The analog wake-up current at tt stays at 158 uA on the schematic and 188 uA on the extracted core against the 150 uA stretch, because the equalise time left in the high phase and this current pull against each other; the drawn core's wiring adds the rest, charged once a clock.
 
 Latch tail leakage in power-down
    The latch's regular-Vt pmos tail (w=8) and the copy's supply switch leaked 0.71 uA a core at ff, 1.98 V and 85 C with their drains grounded, and pd_current read 3.35 uA against 2 uA. Both are hvt, which leaves 14 nA a core.
 
 Net named EQ in a bench
    ngspice reads ``v(eq)`` in a control expression as the comparison operator, so a ``wrdata`` or ``meas`` on a net named EQ fails. The benches name the equalise net EQL at the top level.
+
 Systematic latch offset in the redrawn core
    The first drawing of the tail-switched latch gave 31.2 mV of offset on the extracted core with no mismatch (offset bench at tt, ``--samples 0``), against 1.1 mV on the schematic. D1's track lay beside the tail node and D2's beside VDD (2.6 fF and 1.4 fF to the tail), X2's gate track lay beside SAEB and X1's did not, the strobe inverter's columns ran beside SN0 alone, and REF's gate track lay nearer the tail diffusion than SN's. D1 and D2 now lie between two tail tracks, the cross-coupled gate tracks between two SAEB tracks and the input tracks between two VDD shields. The strobe inverter stands on the first slice's centre line, and a VEQ column rises beside each SN and REF column. The offset is now 0.62 mV.
 
 Sense nodes coupled between slices
    In the mirror row each slice's REF track ran beside the next slice's SN track along the whole row, and the facing drains of neighbouring islands belonged to different slices, which put 3.3 fF to 4.1 fF between the REF of one slice and the SN of the next. A programmed neighbour would then have moved a floating REF by about 15 mV. Each slice's SN and REF pair now lies between two VDD shield tracks, a VDD strip stands in each gap between mirror islands, and no coupling between slices exceeds 0.23 fF.
+
+Trip moved by the neighbours' data
+   A slice read after a blank cell trips at 51.2 kOhm when its three neighbours are blank and at 46.4 kOhm when they are programmed (model bench, tt, extracted core), a shift of 9.5 % against the 5 % project row. A blank neighbour's bitline rises from 0.2 V towards VCLAMP minus a threshold and its sense node to VDD while the row integrates. The bitlines' rise couples through the clamp gates into the shared VCLAMP, which the bias replica holds only through the output resistance of its diode, so the read column's bitline and its cell current rise. The sense nodes' rise couples through the mirror units' gate capacitance into VP, so the mirror current falls. Both make a blank row read a cell as more conductive; the shift was traced on waveforms of the trip deck at tt, which the bench does not print. The first attempt, a latch reference REF for each slice in place of the shared VP, removed the latch's own share only. A replica with a lower output impedance on VCLAMP, a cascode on each slice's mirror unit, or a limit on a blank bitline's rise is the next attempt; the row stays listed in ``signoff/pending``.
+
+Model parameters from a quiet bitline
+   The model took its bitline voltage from the reference column and its wordline delay as the time from the end of EQ to the wordline at 90 % of VDD, 3.2 ns at tt. At the parameters that the read-path deck gives at tt on the extracted core, its equation then gives 44.0 kOhm, against 48.0 kOhm for the transistor slice in a checkerboard row. A cell near the trip conducts within about 1 ns of the end of EQ, long before its wordline reaches 90 %, and its bitline sits 1.5 mV under the reference column's. The model now takes V_BL from a column reading a 50 kOhm cell at the strobe, and T_WORDLINE from that cell's charge, as the integration time that the wordline's rise costs it (1.2 ns at tt). The two agree to 1.0 % at tt.
+
+Mirror ratio from a replica unlike the master
+   A copy of the mirror master drawn in the model deck as one w=2 device gave a mirror ratio several per cent above one on the extracted core, where the master and each slice unit are drawn as two fingers of w=1, whose current differs from one w=2 device in the kit's models. The copy is two w=1 devices, as drawn, and gives 0.9998 at tt.

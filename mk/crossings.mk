@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 
 CROSSINGS_DIR := build/crossings
 CROSSINGS_CONFIG := crossings/gibor.toml
-CROSSINGS_BENCHES := por_slow por_fast bias_start marginal offset
+CROSSINGS_BENCHES := por_slow por_fast bias_start marginal offset model
 CROSSINGS_CORNERS := ff_lowv_hot ss_highv_cold ss_rclow_cold ff_rchigh_hot sf_highv_cold fs_lowv_hot
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_CORNERS:%=$(bench).%))
 

@@ -4,21 +4,21 @@ module gibor_model #(
   parameter int POWER_ON_CYCLES = 65536,
   parameter int BIAS_CYCLES = 7,
 
-  // corner parameters, typical values of the model bench at tt
-  // T_STROBE and T_GAP are the sense-timing block's design values until its
-  // delay chain is characterised with the read path
-  parameter real V_BL = 0.1993,         // reference bitline (V)
-  parameter real I_REF = 3.842e-6,      // reference current (A)
-  parameter real R_ACC = 1012.0,        // access device on (Ohm)
-  parameter real MIRROR_RATIO = 0.9988, // slice unit over master, SN = VP
-  parameter real C_SN = 83.6e-15,       // sense node (F)
-  parameter real T_LATCH = 2.54e-9,     // SAE to Q (s)
-  parameter real T_WORDLINE = 3.17e-9,  // wordline enable to the wordline at 90 % (s)
-  parameter real T_STROBE = 12e-9,      // SAE rise to the wordline enable falling (s)
-  parameter real T_GAP = 1e-9,          // wordline enable off to EQ on, and phase fall to EQ off (s)
-  parameter real T_BIAS = 0.157e-6,     // EN to settled bias (s)
-  parameter real V_POR = 1.373,         // POR trip (V)
-  parameter real T_POR = 2.77e-6,       // trip to POR_N release (s)
+  // corner parameters, the typical values that the model bench printed at tt
+  // on the extracted core (signoff sim signoff/gibor.toml model --corner tt,
+  // the run of the datasheet's model table)
+  parameter real V_BL = 0.1941,         // bitline of a column reading a cell near the trip, at the strobe (V)
+  parameter real I_REF = 3.768e-6,      // reference current (A)
+  parameter real R_ACC = 1012.5,        // access device on (Ohm)
+  parameter real MIRROR_RATIO = 0.9998, // slice unit over master, SN = VP
+  parameter real C_SN = 66.0e-15,       // sense node (F)
+  parameter real T_LATCH = 2.39e-9,     // SAE to Q (s)
+  parameter real T_WORDLINE = 1.20e-9,  // integration time lost to the wordline's rise, a fit to a step (s)
+  parameter real T_STROBE = 6.07e-9,    // SAE rise to the wordline enable falling (s)
+  parameter real T_GAP = 0.95e-9,       // low phase less the integration time (s)
+  parameter real T_BIAS = 0.162e-6,     // EN to settled bias (s)
+  parameter real V_POR = 1.374,         // POR trip (V)
+  parameter real T_POR = 3.10e-6,       // trip to POR_N release (s)
 
   // limits of the read path
   parameter real V_MIN = 1.62,          // least supply with headroom (V)
@@ -56,10 +56,14 @@ module gibor_model #(
   // read equation
   // From the end of EQ the sense node integrates the mirror current
   // MIRROR_RATIO * I_REF, and from T_WORDLINE after the wordline enable rises
-  // the cell current V_BL / (r + R_ACC) against it. The enable rises as EQ
-  // falls, so over an integration time t_int the trip is
+  // the cell current V_BL / (r + R_ACC) against it. T_WORDLINE is a fit of the
+  // wordline's rise to a step: the charge that a cell near the trip did not
+  // take while its wordline rose, over its current at the strobe. The enable
+  // rises as EQ falls, so over an integration time t_int the trip is
   // R_trip = V_BL (1 - T_WORDLINE / t_int) / (MIRROR_RATIO * I_REF) - R_ACC,
-  // which for a long integration is R_REF + R_acc,ref - R_ACC.
+  // which for a long integration is V_BL / V_BL,ref (R_REF + R_acc,ref) - R_ACC.
+  // The neighbours' data moves the transistor trip by several per cent
+  // through the shared clamp gate and mirror gate; the model has no such term.
   function automatic real trip_resistance(input real t_int);
     return V_BL * (1.0 - T_WORDLINE / t_int) / (MIRROR_RATIO * I_REF) - R_ACC;
   endfunction

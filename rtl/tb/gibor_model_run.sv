@@ -3,18 +3,18 @@
 module gibor_model_run;
 
   parameter real VDD = 1.8;
-  parameter real V_BL = 0.1993;
-  parameter real I_REF = 3.842e-6;
-  parameter real R_ACC = 1012.0;
-  parameter real MIRROR_RATIO = 0.9988;
-  parameter real C_SN = 83.6e-15;
-  parameter real T_LATCH = 2.54e-9;
-  parameter real T_WORDLINE = 3.17e-9;
-  parameter real T_STROBE = 12e-9;
-  parameter real T_GAP = 1e-9;
-  parameter real T_BIAS = 0.157e-6;
-  parameter real V_POR = 1.373;
-  parameter real T_POR = 2.77e-6;
+  parameter real V_BL = 0.1941;
+  parameter real I_REF = 3.768e-6;
+  parameter real R_ACC = 1012.5;
+  parameter real MIRROR_RATIO = 0.9998;
+  parameter real C_SN = 66.0e-15;
+  parameter real T_LATCH = 2.39e-9;
+  parameter real T_WORDLINE = 1.20e-9;
+  parameter real T_STROBE = 6.07e-9;
+  parameter real T_GAP = 0.95e-9;
+  parameter real T_BIAS = 0.162e-6;
+  parameter real V_POR = 1.374;
+  parameter real T_POR = 3.10e-6;
 
   localparam realtime PERIOD = 50ns;
   localparam realtime RAMP = 1us;
