@@ -27,8 +27,9 @@ XANALOG EN PHASE EQHOLD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 POR_N VDD VDDP 0 gibor_analog
 XREADY READY 0 0 VDDL VDDL READY_IN sky130_fd_sc_hd__buf_2
 
-* A step ceiling of 10 ns gave the same currents to 0.01 % as 2 ns and ran
-* several times faster (ff_hot, extracted core, KLU solver).
+* A step ceiling of 10 ns with the KLU solver gave the same currents to
+* 0.01 % as 2 ns with the default solver, in about a quarter of the time
+* (ff_hot, extracted core).
 .tran 1n 28u 0 10n
 
 .control
