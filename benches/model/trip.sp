@@ -103,7 +103,9 @@ XNB WLA WLB VCLAMP EN EQL SAE QNB0 QNB1 QNB2 QNB3 VDD 0 read_case rb0=@R_NEIGHBO
 * after a blank cell, its neighbours programmed
 XNP WLA WLB VCLAMP EN EQL SAE QNP0 QNP1 QNP2 QNP3 VDD 0 read_case rb0=@R_NEIGHBOURS_PROGRAMMED@ rb1=150 rb2=150 rb3=150
 
-.option reltol=1e-4 klu
+* At the default relative tolerance the four cases read 1.1 mV to 1.3 mV
+* higher than at 1e-4, about 0.2 % of the trip, in 40 % of the time (tt)
+.option klu
 .tran 0.1n 145n 0 0.5n
 
 .control
