@@ -15,7 +15,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R1
      - The sequencer's outputs (READY, EN, SAE, WL_SEL, WORD) are 275 bits, and the d_cosim shim takes ports of at most 32 bits.
      - serious
-     - ``rtl/gibor_cosim.sv`` compares WORD with the pattern inside the logic and exports the control bits and a 9-bit error count, 19 bits in and 28 bits out.
+     - ``rtl/gibor_cosim.sv`` compares WORD with the pattern inside the logic and exports the control bits and a 9-bit error count, 19 bits in (CLK, PD, POR_N and SA_Q) and 29 bits out (READY, EN, PHASE, EQ_HOLD, WL_SEL and the error count).
      - ``benches/wakeup.sp`` (read_typical, read_corners); the logic testbench checks WORD itself (seq_bench).
    * - R2
      - A 10 ms supply ramp with PD tied low: a short power-on wait ends below 1.62 V and a wrong word is kept with READY high.
@@ -155,8 +155,8 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R27
      - The trip of a slice near the trip moves with its three neighbours' data through the shared VP.
      - moderate
-     - The latch's reference is the slice's own REF, not VP. The model bench prints the transistor trip of slice 0 with its neighbours blank and programmed and their difference.
-     - model bench (neighbour_shift_pct, project row neighbour_shift).
+     - The latch's reference is the slice's own REF, not VP. The model bench reads the trip of slice 0 in four cores on one clamp gate, with its neighbours blank and with them programmed, and prints their difference. It is 9.5 % at tt on the extracted core against the 5 % row: blank neighbours' rising bitlines and sense nodes still reach the shared VCLAMP and VP (``doc/failures.rst``). The row is open in ``signoff/pending``.
+     - model bench (neighbour_shift_pct, project row neighbour_shift, every corner).
    * - R28
      - At ss, 1.62 V, -40 C with low resistance the NMOS-input latch took about 28 ns, past the wordline's fall, so an undecided latch saw its input reverse.
      - moderate

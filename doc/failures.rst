@@ -134,3 +134,6 @@ Model parameters from a quiet bitline
 
 Mirror ratio from a replica unlike the master
    A copy of the mirror master drawn in the model deck as one w=2 device gave a mirror ratio several per cent above one on the extracted core, where the master and each slice unit are drawn as two fingers of w=1, whose current differs from one w=2 device in the kit's models. The copy is two w=1 devices, as drawn, and gives 0.9998 at tt.
+
+Sense node left high after a blank row at the cold corners
+   The model bench on the extracted core found the transistor trip after a blank cell far under the trip after a programmed cell at the cold corners: 36.6 kOhm against 51.4 kOhm at ss_cold and 24.8 kOhm against 45.0 kOhm at fs_cold, where the model gave 50.5 kOhm and 47.8 kOhm (clean-clone run of commit 1fa05ab, model_agreement 37.8 % and 92.4 %). A blank row leaves SN near VDD. The equalise switches were nmos alone, and at fs_cold VP sits near 1.2 V with a 1.98 V gate, so with its source at VP and its body at VSS an lvt nmos is almost off: SN came down only part of the way during EQ and started the next row some hundreds of millivolts above REF (traced on waveforms of the trip deck, which the bench does not print), so a cell in the tens of kilohms read as blank after a blank cell. The 5 kOhm and 500 kOhm cells of the marginal bench read correctly throughout, which is why no earlier row saw it. Each equalise switch now has a pmos beside its nmos, driven from EQB, the same on SN and on REF.

@@ -11,7 +11,7 @@ SIZE = {
     "XMQT": ("hvt", 2.0, 0.15, 2), "XMQE": ("hvt", 8.0, 0.15, 8), "XMQS": ("std", 2.0, 0.15, 2),
     "XMPU": ("std", 0.42, 0.15, 1), "XMQL": ("std", 0.42, 0.15, 1),
     "XMIN": ("std", 0.42, 0.15, 1), "XMIP": ("std", 0.84, 0.15, 1), "XMSIN": ("std", 2.0, 0.15, 2), "XMSIP": ("std", 4.0, 0.15, 4),
-    "XMEN": ("lvt", 1.0, 0.15, 1), "XML": ("std", 0.84, 0.15, 1), "XMSD": ("std", 0.42, 0.15, 1),
+    "XMEN": ("lvt", 1.0, 0.15, 1), "XMEP": ("std", 1.0, 0.15, 1), "XML": ("std", 0.84, 0.15, 1), "XMSD": ("std", 0.42, 0.15, 1),
     "XMT": ("hvt", 8.0, 0.15, 4), "XM1": ("lvt", 12.0, 1.0, 6), "XM3": ("std", 4.0, 0.5, 2), "XM5": ("std", 2.0, 0.5, 2),
     "XMR1": ("std", 0.42, 0.15, 1), "XN1": ("std", 0.42, 0.15, 1), "XP1": ("hvt", 0.84, 0.15, 1),
     "XMB1N": ("std", 0.42, 0.15, 1), "XMB1P": ("std", 0.84, 0.15, 1), "XMB2N": ("std", 1.0, 0.15, 1), "XMB2P": ("hvt", 2.0, 0.15, 2),
@@ -53,12 +53,15 @@ def slice_cell(layout):
                  {"T": 0, "D1": 1, "D2": 2, ("T", 1): 3}, {("VDD", 0): 0, "REF": 1, "SN": 2, ("VDD", 1): 3}, span)
 
     # set-reset stage and output buffer, with the equalise and power-down switches uppermost
+    # The pmos equalise switches stand over the nmos ones, in the same order.
     logic_p = Row(sheet, inputs.top + 0.4, "p", [
         (6.5, "XP1", ["QL", ("QH", "XP1"), None, ("VSS", "XP1"), None, ("X1", "XP1"), "VDD"]),
+        (12.195, "XMEP", ["VEQ", ("EQB", "XMEP"), "SN", ("EQB", "XMEP"), "REF", ("EQB", "XMEP"), "VEQ"]),
         (17.89, "XP1", ["VDD", ("X2", "XP1"), None, ("ENB", "XP1"), None, ("QL", "XP1"), "QH"]),
         (21.3, "XMB1P", ["QB", ("QH", "XMB1P"), "VDD"]),
         (23.33, "XMB2P", ["Q", ("QB", "XMB2P"), "VDD", ("QB", "XMB2P"), "Q"]),
-    ], {"QL": 0, "QH": 0, "QB": 1, "Q": 2}, {"X1": 0, "X2": 0, "VSS": 1, "ENB": 1, "QH": 2, "QL": 3, "QB": 3}, span)
+    ], {"QL": 0, "QH": 0, "SN": 0, "QB": 1, "REF": 1, "Q": 2, "VEQ": 2},
+        {"X1": 0, "X2": 0, "VSS": 1, "ENB": 1, "QH": 2, "QL": 3, "QB": 3, "EQB": 4}, span)
     logic_n = Row(sheet, logic_p.top + 0.4, "n", [
         (1.5, "XML", ["RL1", ("EQ", "XML"), "BL"]),
         (3.53, "XMSD", ["BL", ("ENB", "XMSD"), "VSS"]),
@@ -96,11 +99,12 @@ def slice_cell(layout):
     # pins at the top edge
     # SN and REF stand either side of SAEB with a VEQ column outside each, so the strobe and the equalise level
     # couple into both alike.
-    pins = [("BL", 3.1), ("EQ", 5.1), ("VEQ", 11.9), ("SN", 12.7), ("SAEB", 13.5), ("REF", 14.3), ("VEQ", 15.1),
+    pins = [("BL", 3.1), ("EQB", 4.2), ("EQ", 5.1), ("VEQ", 11.9), ("SN", 12.7), ("SAEB", 13.5), ("REF", 14.3), ("VEQ", 15.1),
             ("ENB", 16.5), ("Q", 24.1), ("VSS", 25.3), ("VDD", 26.2)]
-    ends = {"BL": [(logic_n, "sd")], "EQ": [(logic_n, "gate")], "VEQ": [(logic_n, "sd")],
-            "SN": [(inputs, "gate"), (logic_n, "sd")], "SAEB": [(latch_n, "gate"), (latch_p, "gate")],
-            "REF": [(inputs, "gate"), (logic_n, "sd")], "ENB": [(logic_p, "gate"), (logic_n, "gate")],
+    ends = {"BL": [(logic_n, "sd")], "EQB": [(logic_p, "gate")], "EQ": [(logic_n, "gate")],
+            "VEQ": [(logic_p, "sd"), (logic_n, "sd")],
+            "SN": [(inputs, "gate"), (logic_p, "sd"), (logic_n, "sd")], "SAEB": [(latch_n, "gate"), (latch_p, "gate")],
+            "REF": [(inputs, "gate"), (logic_p, "sd"), (logic_n, "sd")], "ENB": [(logic_p, "gate"), (logic_n, "gate")],
             "Q": [(logic_p, "sd"), (logic_n, "sd")], "VSS": [(latch_n, "sd"), (logic_n, "sd")],
             "VDD": [(latch_p, "sd"), (inputs, "sd"), (inputs, "gate"), (logic_p, "sd")]}
     for net, x in pins:
@@ -145,7 +149,7 @@ def core(layout):
         (70.5, "XMQS", ["RS1", ("EQ", "XMQS"), "VEQ", ("EQ", "XMQS"), "RS1"]),
         (98.5, "XMIN", ["EQB", ("EQ", "XMIN"), "VSS"]),
     ]
-    sources = {"VEQ": 1, "ENB": 2, "SAEB": 3, "BLQ": 4, "RQA": 4, "BLR": 4, "VP": 4, "RA": 4, "RS1": 4, "EQB": 4}
+    sources = {"VEQ": 1, "ENB": 2, "SAEB": 3, "BLQ": 4, "RQA": 4, "BLR": 4, "VP": 4, "RA": 4, "RS1": 4, "EQB": 5}
     sources.update({f"{net}{k}": 0 for net in ("BL", "SN", "REF") for k in range(4)})
     clamp = Row(sheet, height + 0.4, "n", islands, sources, {"VCLAMP": 0, "VSS": 1, "SAE": 1, "EQ": 2, "ENB": 3, "EN": 4}, span)
 
@@ -229,7 +233,7 @@ def core(layout):
     # equalise level as quiet shields
     for k in range(4):
         supply = [(mirror, "sd"), (equalise, "sd")] + ([(mirror, "gate"), (equalise, "gate")] if k in (0, 2) else [])
-        ends = {"BL": [(clamp, "sd")], "EQ": [(clamp, "gate")], "VEQ": [(clamp, "sd"), (equalise, "sd"), (equalise, "gate")],
+        ends = {"BL": [(clamp, "sd")], "EQB": [(clamp, "sd")], "EQ": [(clamp, "gate")], "VEQ": [(clamp, "sd"), (equalise, "sd"), (equalise, "gate")],
                 "SAEB": [(clamp, "sd")], "ENB": [(clamp, "sd")], "VSS": [(clamp, "sd"), (clamp, "gate")], "VDD": supply,
                 "SN": [(clamp, "sd"), (mirror, "sd")], "REF": [(clamp, "sd"), (mirror, "sd")]}
         for net, x in pins:

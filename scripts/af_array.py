@@ -19,7 +19,7 @@ def netlist():
         lines.append(f"* row {row}")
         for column in range(COLUMNS):
             lines.append(f"N{row}_{column} BL{column} C{row}_{column} afcell r={{r_{row}_{column}}} c=0.5f")
-            lines.append(access(row, column, "about 500 ohm on, small beside 50 kohm" if row == column == 0 else ""))
+            lines.append(access(row, column, "about 1 kohm on at the reference current, small beside 50 kohm" if row == column == 0 else ""))
         lines.append("")
     lines.append("* wires, sixteen cells at a 3 um pitch and the run to the sense cores")
     lines += [f"Cw{column} BL{column} VSS 15f" for column in range(COLUMNS)]

@@ -1,4 +1,4 @@
-.subckt sense_slice BL SN REF VP VEQ VCLAMP ENB EQ SAEB Q VDD VSS
+.subckt sense_slice BL SN REF VP VEQ VCLAMP ENB EQ EQB SAEB Q VDD VSS
 
 * current compare
 XMS SN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, lvt for headroom at ss_cold
@@ -11,11 +11,17 @@ XMSR REF VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMCR REF VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off copy of the clamp's drain
 
 * equalise both inputs to VEQ and to each other
-* nmos alone, so both inputs take the same charge as EQ falls; an lvt
-* device still conducts at VP near 1.2 V at ff_hot
+* Each switch is an nmos and a pmos, the same on SN and on REF, so both
+* inputs take the same charge as EQ falls. The nmos carries a low VP, down
+* to about 0.63 V at ss with low resistance; the pmos carries a high one and
+* pulls a blank column's SN down from VDD, where VP near 1.2 V at fs_cold
+* leaves the nmos, source at VP and body at VSS, almost off.
 XMEN SN EQ VEQ VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN REF EQ VEQ VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMXN SN EQ REF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ joins the inputs, so they leave EQ at one level whatever VEQ has reached
+XMEP SN EQB VEQ VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down with EQB high
+XMRP REF EQB VEQ VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXP SN EQB REF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * balance load, holds the bitline at its trip current during EQ
 XML BL EQ RL1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the array access device, at the bitline end so the resistor's capacitance leaves the bitline when EQ falls
@@ -122,15 +128,15 @@ XMQD BLQ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * local inverters
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMEIN EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the copy switch
+XMEIN EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the copy switch and the pmos equalise switches
 XMEIP EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMSIN SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four tails and sixteen resets
 XMSIP SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * slices
-XS0 BL0 SN0 REF0 VP VEQ VCLAMP ENB EQ SAEB Q0 VDD VSS sense_slice
-XS1 BL1 SN1 REF1 VP VEQ VCLAMP ENB EQ SAEB Q1 VDD VSS sense_slice
-XS2 BL2 SN2 REF2 VP VEQ VCLAMP ENB EQ SAEB Q2 VDD VSS sense_slice
-XS3 BL3 SN3 REF3 VP VEQ VCLAMP ENB EQ SAEB Q3 VDD VSS sense_slice
+XS0 BL0 SN0 REF0 VP VEQ VCLAMP ENB EQ EQB SAEB Q0 VDD VSS sense_slice
+XS1 BL1 SN1 REF1 VP VEQ VCLAMP ENB EQ EQB SAEB Q1 VDD VSS sense_slice
+XS2 BL2 SN2 REF2 VP VEQ VCLAMP ENB EQ EQB SAEB Q2 VDD VSS sense_slice
+XS3 BL3 SN3 REF3 VP VEQ VCLAMP ENB EQ EQB SAEB Q3 VDD VSS sense_slice
 
 .ends sense_core
