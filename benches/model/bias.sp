@@ -15,7 +15,7 @@ Cw1 BL VSS 15f
 VS VSUP 0 {vdd}
 RS VSUP VDD 1
 VR VDD TOP 0
-VEN EN_S 0 pwl(0 0 0.3u 0 0.301u {vdd})
+VEN EN_S 0 pwl(0 0 0.1u 0 0.101u {vdd})
 REN EN_S EN_A 1k
 XBEN EN_A 0 0 VDD VDD EN sky130_fd_sc_hd__buf_2
 XBIAS EN VCLAMP VDD 0 bias
@@ -79,16 +79,18 @@ XC15 BL15 EN 0 column
 .save v(vdd) v(en) i(vr)
 
 .control
-tran 0.5n 1.3u 0 0.5n uic
-meas tran i_final avg i(vr) from=1.1u to=1.3u
+* A 0.5 ns step ceiling let the core current creep into its band 0.59 us
+* after EN at ss_cold, where 0.1 ns gives 0.16 us and bias_start 0.20 us.
+tran 0.1n 1u 0 0.1n uic
+meas tran i_final avg i(vr) from=0.8u to=1u
 if abs(i_final) lt 1u
   echo "Error: sense core current $&i_final A, the bias did not start"
 end
-meas tran v_top avg v(vdd) from=1.1u to=1.3u
+meas tran v_top avg v(vdd) from=0.8u to=1u
 let v_half = v_top/2
 meas tran t_en when v(en)=v_half rise=1
 let band = abs(i(vr) - i_final) - 0.01*abs(i_final)
-meas tran t_in when band=0 cross=last from=0.2u to=1.3u
+meas tran t_in when band=0 cross=last from=0.05u to=1u
 let t_bias_us = (t_in - t_en)*1e6
 echo "t_bias_us = $&t_bias_us"
 .endc

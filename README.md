@@ -43,7 +43,46 @@ A falling edge of PD, synchronised in two flops, raises EN, which starts the bia
 
 The sense core is drawn (`layout/sense_core.py`), and every bench that contains it simulates its extraction by Magic. The bias, POR, wordline drivers, sense timing and array are simulated from their schematics with junction areas and estimated wire loads. The view column says which: "extracted core" where the bench contains the drawn sense core, "schematic" where it contains none.
 
-@RESULTS@
+Every figure below is from one clean-clone run of `.ci/run` with an empty HOME on commit ad34925, which took 36.4 minutes (2183 s) on eight cores and ended with `SIGNOFF PASS` for `signoff/sense_core.toml` and `SIGNOFF OPEN` for `signoff/gibor.toml`. The open items are listed in `signoff/pending`, which CI prints: the neighbour-shift row, the two stretch rows, the reference fault that model_trip_kohm does not catch, and the model's bias wait. Each row gives the worst value over the corners or mismatch samples that it names; the datasheet (`doc/datasheet.rst`) gives the ranges, the timing, the model's parameters, the power-down and wake-up energy, and the plots.
+
+| row | bench | limit | worst | where | view | status |
+|---|---|---|---|---|---|---|
+| read_typical | wakeup | 0 bits | 0 bits | tt | extracted core | met |
+| read_corners | wakeup | 0 bits | 0 bits | every corner | extracted core | met |
+| read_permuted (project row) | wakeup_permuted | 0 bits | 0 bits | tt | extracted core | met |
+| wake_time | wakeup | at most 3 us | 1.3485 us | ss_cold | extracted core | met |
+| wake_time_stretch | wakeup | at most 1.5 us | 1.3485 us | ss_cold | extracted core | met |
+| wake_current | wakeup | at most 400 uA | 193 uA | tt | extracted core | met |
+| wake_current_analog (project stretch row) | wakeup | at most 150 uA | 193 uA | tt | extracted core | missed, listed |
+| offset_sigma | offset | at most 5 mV | 3.80 mV | tt, 30 samples | extracted core | met |
+| offset_sigma_stretch | offset | at most 3 mV | 3.80 mV | tt, 30 samples | extracted core | missed, listed |
+| latch_decision (project row) | offset | at most 8 ns | 4.74 ns | ss_cold | extracted core | met |
+| marginal_read | marginal | 0 bits | 0 bits | every corner, 20 samples each | extracted core | met |
+| sense_margin (project row) | marginal | at least 300 mV | 432 mV | sf_hot, sample 5 | extracted core | met |
+| sense_margin_duty45, _duty55 (project rows) | marginal | at least 300 mV | 564 mV, 488 mV | ss_cold | extracted core | met |
+| column_current (project row) | marginal | at most 20 uA | 16.2 uA | ff_hot, sample 12 | extracted core | met |
+| core_read (sense_core.toml) | marginal | 0 bits | 0 bits | tt, ss_cold, ff_hot | extracted core | met |
+| por_trip | por_slow | 1.2 V to 1.55 V | 1.368 V to 1.379 V | fs_cold, ff_hot | schematic | met |
+| por_pulse | por_fast | at least 1 us | 2.24 us | ff_hot | schematic | met |
+| por_dip_pulse (project stretch row and goal) | por_fast | at least 1 us | 1.78 us | fs_cold | schematic | met |
+| bias_start | bias_start | at most 1 us, goal 0.28 us | 0.199 us | fs_cold | extracted core | met |
+| pd_current | pd_current | at most 2 uA | 0.572 uA | ff_hot | extracted core | met |
+| pd_por_current | pd_current | at most 1 uA | 0.485 uA | ff_hot | schematic | met |
+| model_agreement | model | at most 10 % | 4.1 % | sf_hot | model against extracted core | met |
+| model_trip_kohm (project row) | model_trip | 30 kOhm to 80 kOhm | 46.6 kOhm to 51.1 kOhm | ff_hot, ss_cold | model | met |
+| neighbour_shift (project row) | model | at most 5 % | 12.0 % | ff_hot | extracted core | missed, listed |
+| seq_bench | seq_bench | 0 failures | 0 | logic simulation around the model | logic | met |
+| seq_reset | seq_reset | 0 unknown outputs | 0 | Icarus | logic | met |
+| seq_setup_slack | seq_flow | at least 0 ns | 2.643 ns | slow Liberty | routed logic | met |
+| seq_hold_slack | seq_flow | at least 0 ns | 0.131 ns | fast Liberty | routed logic | met |
+| seq_route_violations | seq_flow | 0 | 0 | detailed route | routed logic | met |
+| seq_derate | seq_flow | at least 5 % | 5 % | both Liberty corners | routed logic | met |
+
+The drawn sense core passes DRC in the kit's KLayout deck and Magic's full rules, and its LVS matches 225 devices and 14 ports (9418.7 um2). The planted faults are caught by por_pulse (the POR's swapped RC), seq_bench (the dropped PD rule of the power-on wait) and, in the sense core's configuration, LVS (the open mirror gate); the reference resistor's misplaced jumper moves the model's trip only to 37.5 kOhm to 40.9 kOhm, inside model_trip_kohm, and stays listed.
+
+![drawn sense core](doc/sense_core.png)
+
+`doc/sense_core.png` is drawn from `build/gds/sense_core.gds` by `layout/render.py` (`make render`).
 
 ## Use
 
