@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The specification's corners move process, supply, temperature and the resistor and capacitor corner together. Slow silicon is taken at 1.62 V, -40 C and high resistance and capacitance (ss_cold), fast silicon at 1.98 V, 85 C and low resistance and capacitance (ff_hot), sf at 1.62 V and 85 C (sf_hot) and fs at 1.98 V and -40 C (fs_cold). A block can pass all of them and still fail where one of these goes the other way. The crossings below take ss and ff at the other supply or the other resistor and capacitor corner, and the two skews at the other supply and temperature. Each of the five short benches is run once at each crossing, with no mismatch. The sense core is simulated from its extracted layout, and the other blocks from their schematics, as in ``signoff/gibor.toml``.
+The specification's corners move process, supply, temperature and the resistor and capacitor corner together. Slow silicon is taken at 1.62 V, -40 C and high resistance and capacitance (ss_cold), fast silicon at 1.98 V, 85 C and low resistance and capacitance (ff_hot), sf at 1.62 V and 85 C (sf_hot) and fs at 1.98 V and -40 C (fs_cold). A block can pass all of them and still fail where one of these goes the other way. The crossings below take ss and ff at the other supply or the other resistor and capacitor corner, and the two skews at the other supply and temperature. Each of the six short benches (the model bench among them) is run once at each crossing, with no mismatch. The sense core is simulated from its extracted layout, and the other blocks from their schematics, as in ``signoff/gibor.toml``.
 
 The crossings are informative. They are not rows of the specification and do not gate sign-off, and their configuration, ``crossings/gibor.toml``, is kept outside ``signoff/`` so that CI does not run it.
 
@@ -26,7 +26,7 @@ The benches need the compiled antifuse model, which ``make crossings`` builds fi
 
    make crossings
 
-Each of the 30 runs is one ``signoff sim crossings/gibor.toml BENCH --corner NAME --samples 0 -j 1``, and at most three run at once. The marginal and offset benches therefore run a single sample with the mismatch models off. ``build/crossings/`` holds the following:
+Each of the 36 runs is one ``signoff sim crossings/gibor.toml BENCH --corner NAME --samples 0 -j 1``, and at most three run at once. The marginal and offset benches therefore run a single sample with the mismatch models off, and the model bench measures the model's parameters at the crossing before it compares the model's trip with the transistors'. ``build/crossings/`` holds the following:
 
 ================== ==========================================================
 File               Contents
@@ -42,42 +42,46 @@ The target fails when any run ends with a non-zero status (an ngspice error or a
 Results
 -------
 
-The figures come from ``make crossings`` run on 2026-12-23 from 04:41 to 04:52 UTC on commit 070a119, with the sense core extracted and the other blocks on their schematics. The target took 11 minutes and ended with ``crossings: failed runs: offset.ss_rclow_cold``. Each is copied from ``build/crossings/all.log``, except the offset row, which comes from six runs of the offset bench alone (``signoff sim crossings/gibor.toml offset --corner NAME --samples 0 -j 1``) made on 2026-12-23 on commit ae12e5e, whose offset bench sets its search window from the latch's decision time. The figures line of the marginal bench is cut short by ``signoff sim``, so its three figures are read from its row lines. To update the page, rerun the target and copy the figures into the table.
+The figures come from ``make crossings`` run on 2026-12-24 from 00:30 to 01:11 UTC on commit ad34925, with the sense core extracted and the other blocks on their schematics; the target ran at low priority beside a CI run, took 41 minutes and ended with ``crossings: 36 runs``. The model bench's rows come from its six runs of the same target (``make -j3 build/crossings/model.NAME.log``) on commit 7bb770c, whose bias deck alone differs from ad34925's; three of them, started at low priority beside a CI run, ran past the bench's 20 minutes and were run again on their own. Each figure is copied from the run's log, the marginal bench's from its row lines. To update the page, rerun the target and copy the figures into the table.
 
-============================== =============== =========== ============= ============== ============= ============= ===========
-Figure                         Limit           ff_lowv_hot ss_highv_cold ss_rclow_cold  ff_rchigh_hot sf_highv_cold fs_lowv_hot
-============================== =============== =========== ============= ============== ============= ============= ===========
-por_slow.trip_v (V)            1.2 to 1.55     1.378       1.368         1.365          1.383         1.388         1.388
-por_slow.i_por_ua (uA)                         0.320       0.323         0.289          0.384         0.337         0.296
-por_fast.pulse_us (us)         at least 1      3.05        2.53          2.13           3.19          2.61          3.77
-por_fast.dip_pulse_us (us)     at least 1 [1]_ 2.72        1.57          1.03           2.91          1.70          3.42
-bias_start.t_settle_us (us)    at most 1 [2]_  0.165       0.158         0.176          0.144         0.271         0.171
-bias_start.t_settle_a_us (us)                  0.165       0.158         0.176          0.144         0.271         0.171
-bias_start.t_settle_b_us (us)                  0.039       0.052         0.039          0.058         0.050         0.033
-bias_start.i_ref_ua (uA)                       4.08        3.71          4.09           3.81          3.46          4.25
-bias_start.i_bias_ua (uA)                      13.05       11.37         12.24          12.38         11.17         13.22
-bias_start.v_vp_a (V)                          0.917       1.010         0.634          1.292         0.968         0.956
-bias_start.v_bl_mv (mV)                        222         172           163            234           171           219
-bias_start.v_ds_clamp_mv (mV)                  694         838           472            1058          797           737
-marginal.read_errors           0               0           0             0              0             0             0
-marginal.margin_mv (mV)        at least 300    616         796           529            593           811           569
-marginal.i_column_peak_ua (uA) at most 20      11.19       12.52         10.36          12.49         12.54         10.90
-offset.offset_mv (mV)          none            4.43        4.29          0.88 [3]_      9.53          4.42          4.52
-============================== =============== =========== ============= ============== ============= ============= ===========
+================================== =============== =========== ============= ============== ============= ============= ===========
+Figure                             Limit           ff_lowv_hot ss_highv_cold ss_rclow_cold  ff_rchigh_hot sf_highv_cold fs_lowv_hot
+================================== =============== =========== ============= ============== ============= ============= ===========
+por_slow.trip_v (V)                1.2 to 1.55     1.379       1.371         1.368          1.384         1.391         1.389
+por_slow.i_por_ua (uA)                             0.320       0.323         0.289          0.384         0.337         0.296
+por_fast.pulse_us (us)             at least 1      3.38        2.85          2.44           3.59          2.97          4.03
+por_fast.dip_pulse_us (us)         at least 1 [1]_ 2.15        1.81          1.15           3.01          2.00          2.34
+bias_start.t_settle_us (us)        at most 1 [2]_  0.199       0.093         0.199          0.199         0.142         0.148
+bias_start.t_settle_b_us (us)                      0.010       0.052         0.011          0.048         0.047         0.023
+bias_start.i_ref_ua (uA)                           3.97        3.51          3.72           3.88          3.47          3.78
+bias_start.i_bias_ua (uA)                          12.89       11.35         12.17          12.36         11.16         12.88
+bias_start.v_vp_a (V)                              0.927       1.012         0.641          1.294         0.970         0.978
+bias_start.v_bl_mv (mV)                            212         169           156            233           169           199
+bias_start.v_ds_clamp_mv (mV)                      715         843           485            1062          801           778
+marginal.read_errors               0               0           0             0              0             0             0
+marginal.margin_mv (mV)            at least 300    486         690           440            506           662           417
+marginal.i_column_peak_ua (uA)     at most 20      9.36        11.86         9.48           13.77         10.66         8.94
+offset.offset_mv (mV)              none            0.20        -0.60         -0.31          -1.26         -0.02         1.33
+offset.t_decide_ns (ns)            at most 8 [3]_  3.79        2.69          4.63           2.91          2.50          4.28
+model.trip_kohm (kOhm)             30 to 80        49.4        48.4          44.7           53.7          47.7          48.9
+model.trip_error_pct (%)           at most 10      5.0         2.8           8.6            8.0           0.9           6.6
+model.neighbour_shift_pct (%)      at most 5 [4]_  11.1        6.8           7.0            10.9          6.3           12.0
+model.t_bias_us (us)                               0.113       0.099         0.135          0.081         0.101         0.125
+model.t_strobe_ns (ns)                             6.67        5.51          10.25          4.49          5.09          7.37
+model.unknown_bits                                 0           0             0              0             0             0
+================================== =============== =========== ============= ============== ============= ============= ===========
 
 .. [1] A project goal, held by the stretch row por_dip_pulse.
-.. [2] The specification's row bias_start. The project's goal is 0.4 us.
-.. [3] The latch decides about 28 ns after the strobe here. See below.
+.. [2] The specification's row bias_start. The project's goal is 0.28 us.
+.. [3] The project row latch_decision.
+.. [4] The project row neighbour_shift, missed; see below.
 
-t_settle_a_us is the settling after EN rises with the supply up, t_settle_b_us the settling on a supply ramp with EN tied high, and t_settle_us the larger of the two. i_ref_ua is the reference current, i_bias_ua the bias block's own supply current with EN high. v_vp_a is the mirror gate VP of the first sense core, v_bl_mv the level of its reference bitline and v_ds_clamp_mv the drop across the reference clamp. The offset of one unmismatched slice is the drawn latch's own systematic offset, 0.9 mV to 9.5 mV.
+t_settle_us is the larger of the settling after EN rises with the supply up and the settling on a supply ramp with EN tied high (t_settle_b_us). i_ref_ua is the reference current, i_bias_ua the bias block's own supply current with EN high. v_vp_a is the mirror gate VP of the first sense core, v_bl_mv the level of its reference bitline and v_ds_clamp_mv the drop across the reference clamp. The offset of one unmismatched slice is the drawn latch's own systematic offset. model.trip_error_pct compares the model's trip, from the block parameters measured at the crossing, with the transistor slices in a checkerboard row there; nothing of the model is set at a crossing.
 
 Misses
 ------
 
-Every row of the specification and every goal is met at every crossing.
-
-Slow latch at ss_rclow_cold
-   At ss, 1.62 V and -40 C with low resistance, VP is 0.634 V and the lvt input pair is near its threshold, so the latch decides a 20 mV step about 28 ns after the strobe, against 3 ns to 5 ns at the other crossings. The offset bench first searched within a fixed window that ended 9.5 ns after the strobe, took the undecided latch for a low output and printed no offset there. Its window is now three times the decision time for a 20 mV step, and at least 12 ns, which gives 0.88 mV at this crossing. With the fixed window the offsets at ff_lowv_hot and fs_lowv_hot were 6.65 mV and 9.31 mV, so part of those figures was the window and not the latch. In the macro SAE is high for 50 ns before the shadow register loads, and the marginal bench, which strobes at that timing, reads every cell correctly at this crossing with 529 mV of margin.
+neighbour_shift, the project row on the trip's shift between three blank and three programmed neighbours, is missed at every crossing as at every corner (``doc/failures.rst``, ``signoff/pending``). Every other row and goal is met at every crossing.
 
 Near misses
-   por_dip_pulse is 1.028 us at ss_rclow_cold, 28 ns over its goal of 1 us.
+   por_dip_pulse is 1.15 us at ss_rclow_cold, 0.15 us over its goal of 1 us, and the sense margin is 417 mV at fs_lowv_hot. The latch is slowest at ss_rclow_cold, where VP is 0.641 V, with 4.63 ns for a 20 mV input against the 10.25 ns of its strobe window there.

@@ -17,21 +17,12 @@ model     the real-number model ``rtl/gibor_model.sv`` at the block parameters t
 logic     the sequencer in Icarus Verilog, or its routed netlist from the OpenROAD flow
 ========= =======================================================================================================================================================
 
-Unless a row says otherwise, the figures are from the clean-clone run of ``.ci/run`` with an empty HOME on commit ad34925, which took 36.4 minutes (2183 s) on eight cores and ended with ``SIGNOFF PASS`` for ``signoff/sense_core.toml`` and ``SIGNOFF OPEN`` for ``signoff/gibor.toml``, whose open items are listed in ``signoff/pending``. A range gives the least and the greatest value over the corners (tt, ss_cold, ff_hot, sf_hot, fs_cold) or the mismatch samples that the row names. The crossings of ``doc/crossings.rst`` come from ``make crossings`` on the same commit.
+Unless a row says otherwise, the figures are from the clean-clone run of ``.ci/run`` with an empty HOME on commit 7bb770c, which took 45.0 minutes (2699 s) on eight cores, with six model-bench runs of the crossings at low priority beside it, and ended with ``SIGNOFF PASS`` for ``signoff/sense_core.toml`` and ``SIGNOFF OPEN`` for ``signoff/gibor.toml``, whose open items are listed in ``signoff/pending``. A range gives the least and the greatest value over the corners (tt, ss_cold, ff_hot, sf_hot, fs_cold) or the mismatch samples that the row names. The figures at the crossings come from ``make crossings``, as ``doc/crossings.rst`` says.
 
 Ports
 -----
 
-=========== ========= =====================================================================
-Port        Direction Function
-=========== ========= =====================================================================
-VDD, VSS    supply    1.62 V to 1.98 V, -40 C to 85 C
-CLK         input     20 MHz, duty cycle 45 % to 55 %, running whenever a read may happen
-PD          input     high holds the analog blocks off, a falling edge starts a read
-POR_N       output    low while VDD is under the power-on trip and for the reset pulse after it
-READY       output    high once WORD holds a complete read, low from the start of a read and after a reset
-WORD[255:0] output    bit 16r+c is cell (r, c), 1 for a programmed (low-resistance) cell
-=========== ========= =====================================================================
+The ports and their functions are in the README's table. CLK runs at 20 MHz with a duty cycle of 45 % to 55 % whenever a read may happen, and VDD lies between 1.62 V and 1.98 V from -40 C to 85 C.
 
 Operation
 ---------
@@ -107,7 +98,7 @@ power-down, logic, on the kit's cell netlists             0.177 uA  logic     ``
 power-down, logic, from the kit's ff Liberty              9.22 uA   logic     ``make logic-leakage``, sky130_fd_sc_hd__ff_100C_1v95
 ========================================================= ========= ========= ==========================================================
 
-In power-down EN is low, so every analog block is off but the POR detector, and the logic holds WORD. pd_current, the specification's row, covers the analog blocks and array. The logic's leakage is given beside it from the routed sequencer (``make logic-leakage`` after ``make seq-flow``, run in the clean clone of commit ad34925 after CI), once simulated on the kit's transistor netlists of its 843 logic cells (302 flops) with WORD holding a checkerboard (0.169 uA with WORD at zero), and once summed from the kit's ff Liberty at 1.95 V and 100 C, which gives about fifty times more for the same cells. Neither is part of pd_current.
+In power-down EN is low, so every analog block is off but the POR detector, and the logic holds WORD. pd_current, the specification's row, covers the analog blocks and array. The logic's leakage is given beside it from the routed sequencer (``make logic-leakage`` after ``make seq-flow``, run in the clean clone of commit ad34925 after its CI run; the logic is the same at 7bb770c), once simulated on the kit's transistor netlists of its 843 logic cells (302 flops) with WORD holding a checkerboard (0.169 uA with WORD at zero), and once summed from the kit's ff Liberty at 1.95 V and 100 C, which gives about fifty times more for the same cells. Neither is part of pd_current.
 
 The POR's detector uses res_xhigh_po, whose temperature coefficient ngspice drops. In silicon its resistance falls about 13 % from 27 C to 85 C, so at 85 C the POR pulse is about 13 % shorter and the detector current about 15 % higher than simulated. The figures above are as simulated.
 
@@ -139,7 +130,7 @@ T_WORDLINE (ns) 1.04   0.70    0.62   1.43   0.85
 T_GAP (ns)      0.95   1.55    0.71   1.29   0.70
 T_STROBE (ns)   6.07   10.25   4.49   8.27   4.50
 T_LATCH (ns)    2.40   4.39    1.70   3.16   1.82
-T_BIAS (us)     0.164  0.595   0.306  0.133  0.093
+T_BIAS (us)     0.119  0.162   0.082  0.130  0.079
 V_POR (V)       1.374  1.370   1.379  1.376  1.367
 T_POR (us)      3.10   4.10    2.37   3.54   2.92
 =============== ====== ======= ====== ====== =======
@@ -156,11 +147,11 @@ larger difference, model_agreement (%)            1.1   1.7     2.6    4.1    1.
 transistor trip, neighbours blank (kOhm)          51.7  52.9    49.4   53.0   50.2
 transistor trip, neighbours programmed (kOhm)     46.9  49.6    43.5   48.5   45.5
 neighbour shift (%)                               9.2   6.3     12.0   8.5    9.4
-model read, unknown bits                          0     64      0      0      0
+model read, unknown bits                          0     0       0      0      0
 model wake-up time (us)                           1.348 1.348   1.348  1.348  1.348
 ================================================= ===== ======= ====== ====== =======
 
-The model bench also runs at the six crossings of ``doc/crossings.rst``, where nothing of the model is set by hand: the model's trip is 44.7 kOhm to 53.7 kOhm and differs from the transistor slices in a checkerboard row by 0.9 % to 8.6 %, as a check of the model away from the corners it was built at. The neighbours' data moves a slice's trip by 6.3 % to 12.0 % over the corners (6.3 % to 12.0 % at the crossings too), against the 5 % of the project row neighbour_shift, which stays open (``doc/failures.rst``). At ss_cold the model marks 64 bits unknown because its T_BIAS from the model bench's bias deck, which starts cold, exceeds the 7 bias clocks; bias_start and the transistor wakeup read show the bias settled in time there (``signoff/pending``).
+The model bench also runs at the six crossings of ``doc/crossings.rst``, where nothing of the model is set by hand: the model's trip is 44.7 kOhm to 53.7 kOhm and differs from the transistor slices in a checkerboard row by 0.9 % to 8.6 %, as a check of the model away from the corners it was built at. The neighbours' data moves a slice's trip by 6.3 % to 12.0 % over the corners (6.3 % to 12.0 % at the crossings too), against the 5 % of the project row neighbour_shift, which stays open (``doc/failures.rst``). The model reads the checkerboard and its row of cells at 0.8 and 1.25 times the trip without an error at every corner.
 
 Logic
 -----
@@ -193,7 +184,7 @@ In the same run the POR's swapped RC is caught by por_pulse (0.916 us at fs_cold
 Plots
 -----
 
-The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the clean-clone run of commit ad34925.
+The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the clean-clone run of commit 7bb770c.
 
 .. figure:: plots/wakeup.png
 

@@ -65,8 +65,8 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R11
      - The rows, the faults and the drawn core's own configuration bring CI to 25 to 30 minutes.
      - moderate
-     - Faults are aimed at por_fast, bias_start, the model and the logic testbench, never at wakeup or marginal. The model bench starts its decks from a settled operating point and searches the trip with two trial cells a case in each run, about 65 s a corner.
-     - CI wall time, read at each landing: 18.5 minutes on commit e54737e, with the model bench, its layout fault and the logic flow.
+     - Faults are aimed at por_fast, the model's own figures and the logic testbench, never at wakeup or marginal; the reference fault reruns only the model_trip bench. The macro benches and the bias start-up use the KLU solver, the wakeup and power-down benches step ceilings of 5 ns and 10 ns, and the marginal bench starts from a settled bias, each change checked against the earlier figures. Both configurations run side by side.
+     - CI wall time, read at each landing: 45.0 minutes on commit 7bb770c, with six model-bench runs of the crossings beside it, 36.4 minutes on commit ad34925 beside the whole crossing target, and 35.6 minutes on commit 1fa05ab alone. The spec stage is bound by the whole-macro benches on four extracted cores, about 14 minutes each, and wakeup_permuted, a project row, starts only after the locked rows, so the 20-minute aim is not met.
    * - R12
      - At ss_cold the reference current falls to 2.7 uA, under the plan's floor of 3 uA.
      - moderate
@@ -160,8 +160,8 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R28
      - At ss, 1.62 V, -40 C with low resistance the NMOS-input latch took about 28 ns, past the wordline's fall, so an undecided latch saw its input reverse.
      - moderate
-     - A pmos-input latch, whose pair sees the mirror's own gate drive, with its strobe switch as the tail. It decides a 20 mV input within 4 ns at every corner and crossing on the schematic. The wordline stays on until the strobe window ends.
-     - ``benches/offset.sp`` prints t_decide_ns (project row latch_decision, at most 8 ns, every corner); ``benches/marginal.sp`` at 45 % duty (sense_margin_duty45).
+     - A pmos-input latch, whose pair sees the mirror's own gate drive, with its strobe switch as the tail. On the extracted core it decides a 20 mV input within 2.58 ns to 4.74 ns over the corners and 2.50 ns to 4.63 ns at the crossings, inside a strobe window of 4.49 ns to 10.25 ns, so the wordline stays on until it has decided.
+     - ``benches/offset.sp`` prints t_decide_ns (project row latch_decision, at most 8 ns, every corner; ``make crossings``); ``benches/marginal.sp`` at 45 % duty (sense_margin_duty45).
    * - R29
      - SAE fell on the edge that loaded WORD, leaving about 1.2 ns of hold.
      - moderate
@@ -170,8 +170,8 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R30
      - The equalise copy ran at ten reference currents in each core for the whole read, 154 uA of 264 uA, and was drawn with other finger widths than the master.
      - serious
-     - VEQ is drawn from master units. One unit with its own column holds it between pulses, and nine more with a resistor load join only during EQ. Fewer load currents left SN unequalised at ss_cold with a 45 % high phase (``doc/failures.rst``), so the analog wake-up current is 158 uA at tt on the schematic against the 150 uA stretch.
-     - wakeup (stretch row wake_current_analog); marginal margins at both duty extremes.
+     - VEQ is drawn from master units. One unit with its own column holds it between pulses, and nine more with a resistor load join only during EQ. Fewer load currents left SN unequalised at ss_cold with a 45 % high phase (``doc/failures.rst``), so the analog wake-up current at tt is 193 uA on the extracted core against the 150 uA stretch, which stays listed. The equalise switches are an nmos and a pmos each, since an nmos alone left a blank row's SN high at the cold corners.
+     - wakeup (stretch row wake_current_analog); marginal margins at both duty extremes; model bench trips after a blank and after a programmed cell (model_agreement).
    * - R31
      - After a dip to 0.7 V at ss, 1.62 V, -40 C with low resistance, the starved comparator left the RC capacitor charged and the pulse was 1.03 us.
      - moderate
@@ -180,8 +180,8 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - R32
      - The duty-cycle rating rested on an uncommitted deck copy, and the model's wordline point was fitted at the five corners.
      - moderate
-     - ``benches/marginal.sp`` takes the duty cycle as a parameter. The model bench also runs at the six crossings from ``make crossings``.
-     - project rows sense_margin_duty45 and sense_margin_duty55 at ss_cold and ff_hot; ``make crossings``.
+     - ``benches/marginal.sp`` takes the duty cycle as a parameter. The model's wordline point is a fit of the wordline's rise to a step, taken at each corner from the charge of a 50 kOhm cell, and its bitline voltage that of a column reading that cell. The model bench also runs at the six crossings, where it agrees with the transistors to 0.9 % to 8.6 %.
+     - project rows sense_margin_duty45 and sense_margin_duty55 at ss_cold and ff_hot; ``make crossings`` (model.trip_error_pct).
    * - R33
      - Program-verify at a 10 kOhm trip needs 20 uA of reference current against the column limit.
      - serious

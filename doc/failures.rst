@@ -139,4 +139,4 @@ Sense node left high after a blank row at the cold corners
    The model bench on the extracted core found the transistor trip after a blank cell far under the trip after a programmed cell at the cold corners: 36.6 kOhm against 51.4 kOhm at ss_cold and 24.8 kOhm against 45.0 kOhm at fs_cold, where the model gave 50.5 kOhm and 47.8 kOhm (clean-clone run of commit 1fa05ab, model_agreement 37.8 % and 92.4 %). A blank row leaves SN near VDD. The equalise switches were nmos alone, and at fs_cold VP sits near 1.2 V with a 1.98 V gate, so with its source at VP and its body at VSS an lvt nmos is almost off: SN came down only part of the way during EQ and started the next row some hundreds of millivolts above REF (traced on waveforms of the trip deck, which the bench does not print), so a cell in the tens of kilohms read as blank after a blank cell. The 5 kOhm and 500 kOhm cells of the marginal bench read correctly throughout, which is why no earlier row saw it. Each equalise switch now has a pmos beside its nmos, driven from EQB, the same on SN and on REF.
 
 Model's bias wait from a coarse step
-   The model bench's bias deck took T_BIAS as the last entry of the first sense core's current into a 1 % band about its final value, with a step ceiling of 0.5 ns. In the clean-clone run of commit ad34925 that gave 0.59 us at ss_cold and 0.26 us to 0.64 us at the crossings, where bias_start gives at most 0.20 us, and the model marked the rows strobed in that time unknown (64 bits at ss_cold) while the transistor macro read every bit (wakeup). The core current crept into the band over a microsecond at that step, and settles within 0.16 us at ss_cold with a ceiling of 0.1 ns; starting from a settled power-down, as bias_start does, changed nothing. The deck now runs at 0.1 ns.
+   The model bench's bias deck took T_BIAS as the last entry of the first sense core's current into a 1 % band about its final value, with a step ceiling of 0.5 ns. In the clean-clone run of commit ad34925 that gave 0.59 us at ss_cold and 0.26 us to 0.64 us at the crossings, where bias_start gives at most 0.20 us, and the model marked the rows strobed in that time unknown (64 bits at ss_cold) while the transistor macro read every bit (wakeup). The core current crept into the band over a microsecond at that step, and settles within 0.16 us at ss_cold with a ceiling of 0.1 ns (clean-clone run of commit 7bb770c, where the model reads every bit at every corner); starting from a settled power-down, as bias_start does, changed nothing. The deck now runs at 0.1 ns.

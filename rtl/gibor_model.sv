@@ -5,18 +5,18 @@ module gibor_model #(
   parameter int BIAS_CYCLES = 7,
 
   // corner parameters, the typical values that the model bench printed at tt
-  // on the extracted core (signoff sim signoff/gibor.toml model --corner tt,
-  // the run of the datasheet's model table)
-  parameter real V_BL = 0.1941,         // bitline of a column reading a cell near the trip, at the strobe (V)
+  // on the extracted core in the clean-clone CI run of commit 7bb770c, the
+  // run of the datasheet's model table
+  parameter real V_BL = 0.1942,         // bitline of a column reading a cell near the trip, at the strobe (V)
   parameter real I_REF = 3.768e-6,      // reference current (A)
   parameter real R_ACC = 1012.5,        // access device on (Ohm)
-  parameter real MIRROR_RATIO = 0.9998, // slice unit over master, SN = VP
-  parameter real C_SN = 66.0e-15,       // sense node (F)
-  parameter real T_LATCH = 2.39e-9,     // SAE to Q (s)
-  parameter real T_WORDLINE = 1.20e-9,  // integration time lost to the wordline's rise, a fit to a step (s)
+  parameter real MIRROR_RATIO = 0.9999, // slice unit over master, SN = VP
+  parameter real C_SN = 68.9e-15,       // sense node (F)
+  parameter real T_LATCH = 2.40e-9,     // SAE to Q (s)
+  parameter real T_WORDLINE = 1.04e-9,  // integration time lost to the wordline's rise, a fit to a step (s)
   parameter real T_STROBE = 6.07e-9,    // SAE rise to the wordline enable falling (s)
   parameter real T_GAP = 0.95e-9,       // low phase less the integration time (s)
-  parameter real T_BIAS = 0.162e-6,     // EN to settled bias (s)
+  parameter real T_BIAS = 0.119e-6,     // EN to settled bias (s)
   parameter real V_POR = 1.374,         // POR trip (V)
   parameter real T_POR = 3.10e-6,       // trip to POR_N release (s)
 

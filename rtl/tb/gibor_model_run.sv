@@ -3,16 +3,16 @@
 module gibor_model_run;
 
   parameter real VDD = 1.8;
-  parameter real V_BL = 0.1941;
+  parameter real V_BL = 0.1942;
   parameter real I_REF = 3.768e-6;
   parameter real R_ACC = 1012.5;
-  parameter real MIRROR_RATIO = 0.9998;
-  parameter real C_SN = 66.0e-15;
-  parameter real T_LATCH = 2.39e-9;
-  parameter real T_WORDLINE = 1.20e-9;
+  parameter real MIRROR_RATIO = 0.9999;
+  parameter real C_SN = 68.9e-15;
+  parameter real T_LATCH = 2.40e-9;
+  parameter real T_WORDLINE = 1.04e-9;
   parameter real T_STROBE = 6.07e-9;
   parameter real T_GAP = 0.95e-9;
-  parameter real T_BIAS = 0.162e-6;
+  parameter real T_BIAS = 0.119e-6;
   parameter real V_POR = 1.374;
   parameter real T_POR = 3.10e-6;
 
