@@ -19,9 +19,9 @@ XMCR REF VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1
 XMEN SN EQ VEQ VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN REF EQ VEQ VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMXN SN EQ REF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ joins the inputs, so they leave EQ at one level whatever VEQ has reached
-XMEP SN EQB VEQ VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down with EQB high
-XMRP REF EQB VEQ VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXP SN EQB REF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEP SN EQB VEQ VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w as its nmos, minimum l for the least charge; regular Vt, off in power-down with EQB high
+XMRP REF EQB VEQ VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMEP, so REF takes the charge that SN takes
+XMXP SN EQB REF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMEP, beside XMXN
 
 * balance load, holds the bitline at its trip current during EQ
 XML BL EQ RL1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the array access device, at the bitline end so the resistor's capacitance leaves the bitline when EQ falls
