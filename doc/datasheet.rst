@@ -29,7 +29,7 @@ Operation
 
 A falling edge of PD is synchronised in two flops and raises EN, which starts the bias, the reference columns and the clamps. The bias has 7 clocks, the last of them with EQ held high by EQ_HOLD, so every sense node starts the first row equalised. Each row then takes one clock. WL_SEL[r] is set at the falling edge that starts row r. ``spice/sense_timing.spice`` turns the clock's phase into the analog controls: as the phase falls, EQ falls and the wordline enable rises about a nanosecond later, so the sense node integrates through the low phase; as the phase rises, SAE rises at once and the latch decides; a chain of sixteen kit delay cells later the wordline enable falls, and about a nanosecond after that SAE falls and EQ rises for the rest of the high phase. A set-reset stage holds each slice's decision through the latch's reset, and the shadow register loads row r at the falling edge that ends its strobe. READY rises 27 clocks after PD falls, and EN falls with it. A rising PD stops a read at once, also with CLK stopped, and READY then stays low until a later read completes. WORD keeps its value in power-down and changes only at a row's load or at a power-on reset.
 
-After POR_N rises the first read waits 65536 clocks (3.28 ms). A PD falling edge after POR_N has risen, where PD was high at some time after POR_N rose, ends the wait at once, so a system that holds PD high while the supply ramps gets its wake-up time from the first release. A PD held low from power-on waits the full count. A supply that rises more slowly than 1.62 V in 12 ms must keep PD high until VDD is within range.
+After POR_N rises the first read waits 65536 clocks (3.28 ms). A PD falling edge after POR_N has risen, where PD was high at some time after POR_N rose, ends the wait at once, so a system that holds PD high until POR_N has risen gets its wake-up time from the first release. A PD that is low when POR_N rises, whether it was held low from power-on or released while POR_N was still low, waits the full count. A supply that rises more slowly than 1.62 V in 12 ms must keep PD high until VDD is within range.
 
 Timing
 ------
@@ -39,7 +39,7 @@ Parameter                                     Value             View      Source
 ============================================= ================= ========= =====================================================
 clock frequency                               20 MHz            all       every bench
 clock duty cycle                              45 % to 55 %      extracted marginal at 45 % and 55 %, ss_cold and ff_hot
-wake-up time, PD fall to READY                1.348 us          extracted wakeup, every corner (1.3483 us to 1.3485 us)
+wake-up time, PD fall after POR_N to READY    1.348 us          extracted wakeup, every corner (1.3483 us to 1.3485 us)
 wake-up time, logic                           1.348 us          logic     seq_bench
 bias wait after EN                            7 clocks          logic     ``rtl/gibor_seq.sv``, EQ held in the last
 bias settling from zero                       0.10 to 0.20 us   extracted bias_start, every corner; 0.09 to 0.20 us at the crossings

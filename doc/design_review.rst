@@ -80,7 +80,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
    * - D1
      - VDD rises with PD high and CLK stopped. When CLK starts a second later and PD falls, the power-on counter has not counted, and READY follows 3.28 ms later.
      - serious
-     - A PD falling edge after POR_N has risen, where PD was high after POR_N rose, ends the power-on wait. A PD held low since power-on keeps the full wait.
+     - A PD falling edge after POR_N has risen, where PD was high after POR_N rose, ends the power-on wait. A PD that is low when POR_N rises keeps the full wait, whether held low since power-on or released while POR_N was still low.
      - The logic testbench around the model with the shipped count (case d1_clock_stopped_1s), and the planted fault ``tests/faults/pd_wait_set_dropped.patch``, which drops the rule and fails seq_bench.
    * - D2
      - Two sense cores wired to each other's bitlines, or swapped wordlines, still read a checkerboard without error, because its cells depend only on the parity of r + c.

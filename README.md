@@ -37,7 +37,7 @@ Each bitline is held near 0.2 V by an NMOS clamp. Its current is compared with t
 | READY | output | high once WORD holds a complete read since the last reset |
 | WORD[255:0] | output | bit 16r+c is cell (r, c), 1 for a programmed (low-resistance) cell |
 
-A falling edge of PD, synchronised in two flops, raises EN, which starts the bias, the reference columns and the clamps. EQ is held through the last of 7 bias clocks, and then each of the 16 rows takes one clock, so READY rises 1.35 us after PD falls and EN falls with it. A rising PD stops a read at once, also with CLK stopped. After POR_N rises, a read with PD held low since power-on waits 65536 clocks (3.28 ms) for the supply; a PD released after POR_N waits only for the read. In power-down EN is low, the bias pulls its gates to the rails, every bitline, sense node and latch reference sits at VSS and every wordline is low. Of the analog blocks and array only the POR detector then draws current; the logic, which holds WORD, leaks beside it (`doc/datasheet.rst`, power-down).
+A falling edge of PD, synchronised in two flops, raises EN, which starts the bias, the reference columns and the clamps. EQ is held through the last of 7 bias clocks, and then each of the 16 rows takes one clock, so READY rises 1.35 us after PD falls and EN falls with it. A rising PD stops a read at once, also with CLK stopped. After POR_N rises, a read with PD already low waits 65536 clocks (3.28 ms) for the supply, whether PD was held low since power-on or released while POR_N was still low. Only a PD released after POR_N has risen waits just for the read. In power-down EN is low, the bias pulls its gates to the rails, every bitline, sense node and latch reference sits at VSS and every wordline is low. Of the analog blocks and array only the POR detector then draws current; the logic, which holds WORD, leaks beside it (`doc/datasheet.rst`, power-down).
 
 ## Results
 
