@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
      - The rows, the faults and the drawn core's own configuration bring CI to 25 to 30 minutes.
      - moderate
      - Faults are aimed at por_fast, the model's own figures and the logic testbench, never at wakeup or marginal; the reference fault reruns only the model_trip bench. The macro benches and the bias start-up use the KLU solver, the wakeup and power-down benches step ceilings of 5 ns and 10 ns, and the marginal bench starts from a settled bias, each change checked against the earlier figures. Both configurations run side by side.
-     - CI wall time, read at each landing: 45.0 minutes on commit 7bb770c, with six model-bench runs of the crossings beside it, 36.4 minutes on commit ad34925 beside the whole crossing target, and 35.6 minutes on commit 1fa05ab alone. The spec stage is bound by the whole-macro benches on four extracted cores, about 14 minutes each, and wakeup_permuted, a project row, starts only after the locked rows, so the 20-minute aim is not met.
+     - CI wall time, read at each landing: 45.0 minutes on commit 7bb770c, with six model-bench runs of the crossings beside it, 36.4 minutes on commit ad34925 beside the whole crossing target, 35.6 minutes on commit 1fa05ab alone, and 39.7 minutes on commit 1367714 alone. The spec stage is bound by the whole-macro benches on four extracted cores, 11 to 14 minutes each, and wakeup_permuted, a project row, starts only after the locked rows, so the 20-minute aim is not met.
    * - R12
      - At ss_cold the reference current falls to 2.7 uA, under the plan's floor of 3 uA.
      - moderate

@@ -43,7 +43,7 @@ A falling edge of PD, synchronised in two flops, raises EN, which starts the bia
 
 The sense core is drawn (`layout/sense_core.py`), and every bench that contains it simulates its extraction by Magic. The bias, POR, wordline drivers, sense timing and array are simulated from their schematics with junction areas and estimated wire loads. The view column says which: "extracted core" where the bench contains the drawn sense core, "schematic" where it contains none.
 
-Every figure below is from one clean-clone run of `.ci/run` with an empty HOME on commit 7bb770c, which took 45.0 minutes (2699 s) on eight cores, with six model-bench runs of the crossings at low priority beside it, and ended with `SIGNOFF PASS` for `signoff/sense_core.toml` and `SIGNOFF OPEN` for `signoff/gibor.toml`. The open items are listed in `signoff/pending`, which CI prints: the neighbour-shift row, the two stretch rows, the reference fault that model_trip_kohm does not catch, and the drawn bias, POR and wordline driver with their configurations, not yet built. Each row gives the worst value over the corners or mismatch samples that it names; the datasheet (`doc/datasheet.rst`) gives the ranges, the timing, the model's parameters, the power-down and wake-up energy, and the plots.
+Every figure below is from one clean-clone run of `.ci/run` with an empty HOME on commit 7bb770c, which took 45.0 minutes (2699 s) on eight cores, with six model-bench runs of the crossings at low priority beside it, and ended with `SIGNOFF PASS` for `signoff/sense_core.toml` and `SIGNOFF OPEN` for `signoff/gibor.toml`. The open items are listed in `signoff/pending`, which CI prints: the neighbour-shift row, the two stretch rows, the reference fault that model_trip_kohm does not catch, CI's wall time, and the drawn bias, POR and wordline driver with their configurations, not yet built. CI is to finish within 20 minutes on eight cores, and a clean-clone run on commit 1367714 with nothing beside it took 39.7 minutes (2379 s) to the same verdicts. Each row gives the worst value over the corners or mismatch samples that it names; the datasheet (`doc/datasheet.rst`) gives the ranges, the timing, the model's parameters, the power-down and wake-up energy, and the plots.
 
 | row | bench | limit | worst | where | view | status |
 |---|---|---|---|---|---|---|
